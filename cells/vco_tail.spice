@@ -1,0 +1,24 @@
+.subckt vco_tail ntail nbias en iref vss
+
+* ENABLE SWITCH
+* Sits in the reference's drain path, so the mirror sees no switch resistance. With en low the
+* reference diode discharges nbias by itself and the tail stops.
+xen iref en nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* REFERENCE, 2 FINGERS
+* nfet_01v8 L = 0.5 at 2.5 uA/um: gm/ID 16, VGS 0.70 V and vdsat 96 mV typical (tables/gmid_nfet_01v8_typical.csv).
+* L = 0.15 lost 35% of the 1:4.5 ratio at VDS = 0.3 V through DIBL, L = 0.5 loses 7%.
+xref1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xref2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* TAIL, 9 FINGERS
+xtail1 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail2 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail3 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail4 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail5 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail6 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail7 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail8 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail9 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends vco_tail

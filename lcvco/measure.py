@@ -1,0 +1,364 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform file that cannot be read, or a measurement with no answer."""
+
+
+@dataclass(frozen=True)
+class Oscillation:
+    frequency: float  # Hz
+    swing: float  # V peak to peak
+    start: float  # s, first rising crossing of the window
+    end: float  # s, last rising crossing of the window
+
+
+class Peak(NamedTuple):
+    value: float  # V, with its sign
+    time: float  # s
+
+
+class LoopGain(NamedTuple):
+    gain: float
+    frequency: float  # Hz, where the tank admittance is real
+
+
+# WRDATA READER
+
+def read_wrdata(path, required=()):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector is written as two adjacent columns under the same name, real part
+    first, and comes back as one complex array.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty file")
+    header = lines[0][1]
+    body = lines[1:]
+    if not body:
+        raise MeasurementError(f"{path}: header but no data")
+    columns = _vector_columns(path, header)
+
+    table = np.empty((len(body), len(header)))
+    for row, (number, fields) in enumerate(body):
+        if len(fields) != len(header):
+            raise MeasurementError(
+                f"{path}:{number}: {len(fields)} fields under a header of {len(header)} columns")
+        try:
+            table[row] = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: non-numeric field in '{' '.join(fields)}'") from None
+        if not np.all(np.isfinite(table[row])):
+            raise MeasurementError(f"{path}:{number}: value that is not finite")
+
+    vectors = {}
+    for name, where in columns.items():
+        if len(where) == 1:
+            vectors[name] = table[:, where[0]]
+        else:
+            vectors[name] = table[:, where[0]] + 1j * table[:, where[1]]
+
+    missing = [name for name in required if name not in vectors]
+    if missing:
+        raise MeasurementError(
+            f"{path}: no vector {', '.join(missing)} (found {', '.join(vectors)})")
+    return vectors
+
+
+def _vector_columns(path, header):
+    columns = {}
+    column = 0
+    while column < len(header):
+        name = header[column]
+        if name in columns:
+            raise MeasurementError(
+                f"{path}: vector {name} appears twice in the header (is wr_singlescale set?)")
+        if column + 1 < len(header) and header[column + 1] == name:
+            columns[name] = (column, column + 1)
+            column += 2
+        else:
+            columns[name] = (column,)
+            column += 1
+    if len(columns[header[0]]) != 1:
+        raise MeasurementError(f"{path}: the scale {header[0]} is written as a complex vector")
+    return columns
+
+
+# HELPERS
+
+def _samples(scale, *signals, kind=float):
+    scale = np.asarray(scale)
+    if np.iscomplexobj(scale) or scale.ndim != 1 or scale.size < 2:
+        raise MeasurementError("the scale must be a real 1-D record of at least two points")
+    scale = scale.astype(float)
+    if np.any(np.diff(scale) < 0):
+        raise MeasurementError("the scale must not decrease")
+
+    arrays = []
+    for signal in signals:
+        signal = np.asarray(signal)
+        if signal.shape != scale.shape:
+            raise MeasurementError(f"a signal has shape {signal.shape} against {scale.shape} for its scale")
+        if kind is float and np.iscomplexobj(signal):
+            raise MeasurementError("a real signal was expected, got a complex one")
+        arrays.append(signal.astype(kind))
+    if not all(np.all(np.isfinite(array)) for array in [scale, *arrays]):
+        raise MeasurementError("a record holds a value that is not finite")
+    return scale, *arrays
+
+
+def _crossings(scale, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    x0, x1 = scale[index], scale[index + 1]
+    y0, y1 = signal[index], signal[index + 1]
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def _window(time, signal, start, end):
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(
+            f"window {start:.6g} s to {end:.6g} s is not inside the record ({time[0]:.6g} s to {time[-1]:.6g} s)")
+    inside = (time > start) & (time < end)
+    window_time = np.concatenate(([start], time[inside], [end]))
+    window_signal = np.concatenate(
+        ([np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]))
+    return window_time, window_signal
+
+
+def _check_fraction(fraction):
+    if not 0 < fraction <= 1:
+        raise MeasurementError(f"fraction must lie in (0, 1], got {fraction}")
+
+
+# MEASUREMENTS
+
+def oscillation(time, diff, cycles=20, floor=0.01):
+    """Frequency and peak-to-peak swing over the last whole cycles of a record."""
+    time, diff = _samples(time, diff)
+    rising = _crossings(time, diff, 0.0, rising=True)
+    if rising.size < cycles + 1:
+        raise MeasurementError(
+            f"found {rising.size} rising zero crossings, {cycles + 1} are needed for {cycles} cycles")
+
+    start, end = rising[-cycles - 1], rising[-1]
+    swing = clock_swing(time, diff, start, end)
+    if swing < floor:
+        raise MeasurementError(f"swing of {swing:.3g} V is below {floor:.3g} V, no oscillation")
+    return Oscillation(frequency=cycles / (end - start), swing=swing, start=start, end=end)
+
+
+def duty(time, clock, threshold, start, end):
+    """Percent of time above threshold over the whole clock periods inside a window."""
+    time, clock = _samples(time, clock)
+    rising = _crossings(time, clock, threshold, rising=True)
+    falling = _crossings(time, clock, threshold, rising=False)
+    rising = rising[(rising >= start) & (rising <= end)]
+    if rising.size < 2:
+        raise MeasurementError(
+            f"clock has {rising.size} rising crossings of {threshold:.3g} V in the window, at least 2 are needed")
+
+    first, last = rising[0], rising[-1]
+    falling = falling[(falling > first) & (falling < last)]
+    if falling.size != rising.size - 1:
+        raise MeasurementError(
+            f"clock has {falling.size} falling crossings in {rising.size - 1} periods")
+    high = np.sum(falling - rising[:-1])
+    return 100 * high / (last - first)
+
+
+def clock_swing(time, clock, start, end):
+    time, clock = _samples(time, clock)
+    _, window = _window(time, clock, start, end)
+    return float(window.max() - window.min())
+
+
+def mean_over(time, signal, start, end):
+    """Time average by the trapezoid rule, for non-uniform steps."""
+    time, signal = _samples(time, signal)
+    window_time, window = _window(time, signal, start, end)
+    area = np.sum((window[1:] + window[:-1]) * np.diff(window_time)) / 2
+    return float(area / (end - start))
+
+
+def startup_time(time, diff, t_enable, final_swing, fraction=0.9):
+    """Delay from enable until the envelope first reaches fraction of the settled swing.
+
+    The envelope has one point per half cycle, twice the largest |diff| between zero
+    crossings, and is interpolated linearly between points.
+    """
+    time, diff = _samples(time, diff)
+    _check_fraction(fraction)
+    if not final_swing > 0:
+        raise MeasurementError(f"final swing must be above zero, got {final_swing}")
+    after = time >= t_enable
+    time, diff = time[after], diff[after]
+    if time.size < 2:
+        raise MeasurementError(f"the record ends before enable at {t_enable:.6g} s")
+
+    # half-cycle peaks
+    positive = diff > 0
+    edges = np.flatnonzero(positive[1:] != positive[:-1]) + 1
+    bounds = zip(np.r_[0, edges], np.r_[edges, diff.size])
+    peaks = np.array([first + np.argmax(np.abs(diff[first:stop])) for first, stop in bounds])
+    envelope_time = time[peaks]
+    envelope = 2 * np.abs(diff[peaks])
+
+    target = fraction * final_swing
+    reached = np.flatnonzero(envelope >= target)
+    if not reached.size:
+        raise MeasurementError(
+            f"envelope reaches {envelope.max():.3g} V, never {target:.3g} V ({fraction:g} of {final_swing:.3g} V)")
+    index = reached[0]
+    if index == 0:
+        return float(envelope_time[0] - t_enable)
+    crossing = np.interp(target, envelope[index - 1:index + 1], envelope_time[index - 1:index + 1])
+    return float(crossing - t_enable)
+
+
+def first_peak(time, diff, t_start, t_stop, floor=0.0):
+    """First local extremum of diff inside a window whose magnitude is above floor."""
+    time, diff = _samples(time, diff)
+    inside = (time >= t_start) & (time <= t_stop)
+    window_time, window = time[inside], diff[inside]
+
+    # Flat steps are skipped, so a peak that lasts several samples counts once, at its start.
+    slope = np.sign(np.diff(window))
+    moving = np.flatnonzero(slope)
+    turns = moving[:-1][slope[moving[1:]] != slope[moving[:-1]]] + 1
+    turns = turns[np.abs(window[turns]) > floor]
+    if not turns.size:
+        raise MeasurementError(
+            f"no local extremum above {floor:.3g} V between {t_start:.6g} s and {t_stop:.6g} s")
+    index = turns[0]
+    return Peak(value=float(window[index]), time=float(window_time[index]))
+
+
+def _band_limits(bands):
+    bands = np.asarray(bands, dtype=float)
+    if bands.ndim != 2 or bands.shape[1] != 2 or not len(bands):
+        raise MeasurementError(f"bands must be pairs of frequencies, got shape {bands.shape}")
+    if not np.all(np.isfinite(bands)):
+        raise MeasurementError("a band edge is not finite")
+    return bands.min(axis=1), bands.max(axis=1)
+
+
+def band_overlap(bands):
+    """Smallest intersection of adjacent codes' bands, negative for a gap."""
+    low, high = _band_limits(bands)
+    if low.size < 2:
+        raise MeasurementError("overlap needs at least two bands")
+    overlaps = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    return float(overlaps.min())
+
+
+def band_edges(bands):
+    low, high = _band_limits(bands)
+    return float(low.min()), float(high.max())
+
+
+def loop_gain(freq, y_active, y_passive):
+    """-Re(Y_active)/Re(Y_passive) where the total tank admittance is real."""
+    freq, y_active, y_passive = _samples(freq, y_active, y_passive, kind=complex)
+    susceptance = (y_active + y_passive).imag
+    crossings = np.concatenate([
+        _crossings(freq, susceptance, 0.0, rising=True),
+        _crossings(freq, susceptance, 0.0, rising=False),
+    ])
+    if crossings.size != 1:
+        raise MeasurementError(
+            f"the tank susceptance crosses zero {crossings.size} times in the sweep, exactly one is needed")
+
+    resonance = crossings[0]
+    active = np.interp(resonance, freq, y_active.real)
+    passive = np.interp(resonance, freq, y_passive.real)
+    if not passive > 0:
+        raise MeasurementError(f"passive conductance is {passive:.3g} S at resonance, it must be above zero")
+    return LoopGain(gain=float(-active / passive), frequency=float(resonance))
+
+
+def knee_voltage(vds, current, reference_vds, fraction=0.9):
+    """VDS where the drain current first reaches fraction of its value at reference_vds."""
+    vds, current = _samples(vds, current)
+    _check_fraction(fraction)
+    if not vds[0] <= reference_vds <= vds[-1]:
+        raise MeasurementError(f"reference VDS {reference_vds} V is outside the sweep")
+    reference = np.interp(reference_vds, vds, current)
+    if reference == 0:
+        raise MeasurementError(f"drain current is zero at the reference VDS {reference_vds} V")
+
+    # A source current can come with either sign, so work on the magnitude's direction.
+    magnitude = current * np.sign(reference)
+    target = fraction * abs(reference)
+    index = np.flatnonzero(magnitude >= target)[0]
+    if index == 0:
+        raise MeasurementError(
+            f"current is already {fraction:g} of its reference value at the sweep's first point {vds[0]} V")
+    return float(np.interp(target, magnitude[index - 1:index + 1], vds[index - 1:index + 1]))
+
+
+# BENCH FIGURES
+
+def function_figures(folder):
+    waves = read_wrdata(folder / "function.dat", required=("time", "tankp", "tankn", "outp", "outn", "vdd"))
+    time = waves["time"]
+    settled = oscillation(time, waves["tankp"] - waves["tankn"])
+    window = (settled.start, settled.end)
+    vdd = mean_over(time, waves["vdd"], *window)
+    swings = [clock_swing(time, waves[name], *window) for name in ("outp", "outn")]
+    duties = [duty(time, waves[name], vdd / 2, *window) for name in ("outp", "outn")]
+    return {
+        "f_mid_ghz": settled.frequency / 1e9,
+        "clock_swing_pct": 100 * min(swings) / vdd,
+        "duty_pct": max(duties, key=lambda value: abs(value - 50)),
+    }
+
+
+BENCHES = {
+    "function": function_figures,
+}
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m lcvco.measure",
+        description="Print a bench's figures from the waveforms that its deck wrote.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", type=Path, help="folder holding the deck's wrdata files")
+    args = parser.parse_args(argv)
+
+    # Every figure is computed before any is printed, so a failure prints none.
+    try:
+        figures = BENCHES[args.bench](args.folder)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}")
+    except MeasurementError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

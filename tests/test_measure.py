@@ -1,0 +1,300 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lcvco.measure import (
+    MeasurementError,
+    band_edges,
+    band_overlap,
+    clock_swing,
+    duty,
+    first_peak,
+    knee_voltage,
+    loop_gain,
+    mean_over,
+    oscillation,
+    read_wrdata,
+    startup_time,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+F_TANK = 2.4e9
+
+
+# SIGNALS
+
+def uneven_time(stop, seed=1, shortest=5e-12, longest=15e-12):
+    steps = np.random.default_rng(seed).uniform(shortest, longest, int(stop / shortest) + 2)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def clock(time, frequency, duty_pct, low, high, delay=0.0, edge=0.2):
+    """Trapezoid clock whose threshold crossings at (low + high) / 2 fall exactly at the edge centres."""
+    phase = ((time - delay) * frequency + edge) % 1 - edge
+    rise = np.clip(phase / edge + 0.5, 0, 1)
+    fall = np.clip((duty_pct / 100 - phase) / edge + 0.5, 0, 1)
+    return low + (high - low) * np.minimum(rise, fall)
+
+
+def write_wrdata(path, vectors):
+    lines = [" " + "".join(f"{name:<16}" for name in vectors)]
+    for row in zip(*vectors.values()):
+        lines.append(" " + "".join(f"{value: .8e}  " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# READER
+
+def test_read_ngspice_ac_file():
+    # Written by ngspice 45 from the R-C deck beside it (1 kOhm, 1 pF).
+    waves = read_wrdata(CASES / "measure_rc_ac.dat", required=("frequency", "vout", "gain"))
+    frequency = waves["frequency"]
+    expected = 1 / (1 + 2j * math.pi * frequency * 1e3 * 1e-12)
+    assert not np.iscomplexobj(frequency)
+    assert np.allclose(waves["vout"], expected, rtol=0, atol=1e-8)
+    assert np.allclose(waves["gain"], np.abs(expected), rtol=0, atol=1e-8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty file"),
+    (" time  tankp\n", "no data"),
+    (" time  tankp\n 0.0  0.1\n 1e-12\n", "1 fields under a header of 2"),
+    (" time  tankp\n 0.0  0.1\n 1e-12  0.1x\n", "non-numeric"),
+    (" time  tankp\n 0.0  nan\n", "not finite"),
+    (" time  tankp  time  tankn\n 0.0  0.1  0.0  0.2\n", "wr_singlescale"),
+])
+def test_read_rejects_garbled_file(tmp_path, text, message):
+    path = tmp_path / "bench.dat"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_wrdata(path)
+
+
+def test_read_rejects_missing_file_and_vector(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_wrdata(tmp_path / "absent.dat")
+    path = tmp_path / "bench.dat"
+    write_wrdata(path, {"time": [0.0, 1e-12], "tankp": [0.9, 0.9]})
+    with pytest.raises(MeasurementError, match="no vector tankn"):
+        read_wrdata(path, required=("time", "tankp", "tankn"))
+
+
+# OSCILLATION
+
+def test_oscillation_frequency_and_swing():
+    time = uneven_time(30e-9)
+    diff = 0.05 + 0.6 * np.sin(2 * math.pi * F_TANK * time)
+    settled = oscillation(time, diff)
+    assert settled.frequency == pytest.approx(F_TANK, rel=1e-4)
+    assert settled.swing == pytest.approx(1.2, rel=0.01)
+    assert settled.end - settled.start == pytest.approx(20 / F_TANK, rel=1e-4)
+    assert settled.end > time[-1] - 1 / F_TANK
+
+
+def test_oscillation_uses_the_last_cycles():
+    time = uneven_time(40e-9)
+    switch = 30 / 2.0e9
+    diff = np.where(time < switch,
+                    0.2 * np.sin(2 * math.pi * 2.0e9 * time),
+                    0.6 * np.sin(2 * math.pi * F_TANK * (time - switch)))
+    settled = oscillation(time, diff)
+    assert settled.frequency == pytest.approx(F_TANK, rel=1e-4)
+    assert settled.swing == pytest.approx(1.2, rel=0.01)
+
+
+def test_oscillation_rejects_flat_and_short_records():
+    time = uneven_time(30e-9)
+    with pytest.raises(MeasurementError, match="no oscillation"):
+        oscillation(time, 1e-3 * np.sin(2 * math.pi * F_TANK * time))
+    with pytest.raises(MeasurementError, match="0 rising zero crossings"):
+        oscillation(time, np.full_like(time, 0.3))
+    short = time[time < 15 / F_TANK]
+    with pytest.raises(MeasurementError, match="for 20 cycles"):
+        oscillation(short, 0.6 * np.sin(2 * math.pi * F_TANK * short))
+
+
+# CLOCK AND AVERAGES
+
+def test_duty_of_a_30_percent_clock():
+    time = uneven_time(20e-9)
+    out = clock(time, F_TANK, 30, 0.0, 1.8, delay=0.1e-9)
+    assert duty(time, out, 0.9, 2e-9, 18e-9) == pytest.approx(30, abs=1e-6)
+    assert duty(time, 1.8 - out, 0.9, 2e-9, 18e-9) == pytest.approx(70, abs=1e-6)
+
+
+def test_duty_needs_a_whole_period():
+    time = uneven_time(20e-9)
+    out = clock(time, F_TANK, 30, 0.0, 1.8)
+    with pytest.raises(MeasurementError, match="rising crossings"):
+        duty(time, out, 0.9, 2.05e-9, 2.3e-9)
+
+
+def test_clock_swing_and_mean_over_whole_cycles():
+    time = uneven_time(20e-9)
+    current = 4e-3 + 1e-3 * np.sin(2 * math.pi * F_TANK * time)
+    start, stop = 5 / F_TANK, 45 / F_TANK
+    assert mean_over(time, current, start, stop) == pytest.approx(4e-3, rel=1e-4)
+    assert mean_over(time, 2 * time, start, stop) == pytest.approx(start + stop, rel=1e-9)
+    assert clock_swing(time, current, start, stop) == pytest.approx(2e-3, rel=0.01)
+    with pytest.raises(MeasurementError, match="not inside the record"):
+        mean_over(time, current, start, 30e-9)
+
+
+# START-UP
+
+def test_startup_time_of_an_exponential_envelope():
+    tau, enable = 5e-9, 2e-9
+    time = uneven_time(100e-9)
+    growth = np.clip(1 - np.exp(-(time - enable) / tau), 0, None)
+    diff = 0.6 * growth * np.sin(2 * math.pi * F_TANK * (time - enable))
+    final = oscillation(time, diff).swing
+    assert startup_time(time, diff, enable, final) == pytest.approx(tau * math.log(10), rel=0.01)
+    assert startup_time(time, diff, enable, final, fraction=0.5) == pytest.approx(tau * math.log(2), rel=0.02)
+    with pytest.raises(MeasurementError, match="never"):
+        startup_time(time[time < 8e-9], diff[time < 8e-9], enable, final)
+
+
+def test_first_peak_of_a_ringing_pulse():
+    tau, onset = 2e-9, 1e-9
+    omega = 2 * math.pi * F_TANK
+    time = np.arange(0, 5e-9, 1e-12)
+    ring = np.exp(-(time - onset) / tau) * np.sin(omega * (time - onset))
+    diff = np.where(time < onset, 0.0, -1.2e-3 * ring)
+    after = math.atan(omega * tau) / omega
+    expected = -1.2e-3 * math.exp(-after / tau) * math.sin(omega * after)
+    peak = first_peak(time, diff, 0.0, 4e-9)
+    assert peak.value == pytest.approx(expected, rel=1e-4)
+    assert peak.time == pytest.approx(onset + after, abs=2e-12)
+    with pytest.raises(MeasurementError, match="no local extremum"):
+        first_peak(time, time * 1e3, 0.0, 4e-9)
+
+
+# TUNING BANDS
+
+@pytest.mark.parametrize("bands, expected", [
+    ([(2.50e9, 2.46e9), (2.47e9, 2.43e9), (2.42e9, 2.38e9)], -10e6),
+    ([(2.38e9, 2.42e9), (2.43e9, 2.47e9), (2.46e9, 2.50e9)], -10e6),
+    ([(2.50e9, 2.46e9), (2.48e9, 2.44e9), (2.45e9, 2.41e9)], 10e6),
+    ([(2.41e9, 2.45e9), (2.44e9, 2.48e9), (2.46e9, 2.50e9)], 10e6),
+])
+def test_band_overlap_takes_the_smallest(bands, expected):
+    assert band_overlap(bands) == pytest.approx(expected, abs=1)
+
+
+@pytest.mark.parametrize("bands", [
+    [(2.50e9, 2.46e9), (2.48e9, 2.44e9), (2.45e9, 2.41e9)],
+    [(2.41e9, 2.45e9), (2.44e9, 2.48e9), (2.46e9, 2.50e9)],
+])
+def test_band_edges(bands):
+    assert band_edges(bands) == pytest.approx((2.41e9, 2.50e9), abs=1)
+
+
+def test_bands_reject_bad_input():
+    with pytest.raises(MeasurementError, match="at least two"):
+        band_overlap([(2.5e9, 2.4e9)])
+    with pytest.raises(MeasurementError, match="not finite"):
+        band_edges([(2.5e9, 2.4e9), (float("nan"), 2.3e9)])
+
+
+# LOOP GAIN
+
+def test_loop_gain_of_an_analytic_tank():
+    resistance, inductance, capacitance = 1.7e3, 3e-9, 1.0e-12
+    conductance, active_capacitance = 1.8e-3, 0.4e-12
+    freq = np.geomspace(1e9, 5e9, 281)
+    omega = 2 * math.pi * freq
+    y_passive = 1 / resistance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    y_active = -conductance + 1j * omega * active_capacitance
+    result = loop_gain(freq, y_active, y_passive)
+    resonance = 1 / (2 * math.pi * math.sqrt(inductance * (capacitance + active_capacitance)))
+    assert result.gain == pytest.approx(conductance * resistance, rel=1e-3)
+    assert result.frequency == pytest.approx(resonance, rel=1e-3)
+
+    with pytest.raises(MeasurementError, match="0 times"):
+        loop_gain(freq[:50], y_active[:50], y_passive[:50])
+    wavy = 1 / resistance + 1j * np.cos(freq / 1e9)
+    with pytest.raises(MeasurementError, match="2 times"):
+        loop_gain(freq, np.zeros_like(wavy), wavy)
+
+
+# TAIL KNEE
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_knee_of_a_piecewise_curve(sign):
+    vds = np.concatenate((np.linspace(0, 0.1, 11), np.linspace(0.12, 1.0, 45)))
+    current = np.where(vds < 0.1, vds / 0.1, 1 + 0.05 * (vds - 0.1)) * 1e-4
+    # 0.9 of 1.04e-4 at 0.9 V is reached on the steep part at 0.0936 V
+    assert knee_voltage(vds, sign * current, 0.9) == pytest.approx(0.0936, rel=1e-6)
+    with pytest.raises(MeasurementError, match="first point"):
+        knee_voltage(vds[20:], sign * current[20:], 0.9)
+
+
+# COMMAND LINE
+
+def function_record(folder, duty_p, duty_n, small_on_p, tank=0.6):
+    time = uneven_time(60 / F_TANK)
+    sine = np.sin(2 * math.pi * F_TANK * time)
+    full, small = (0.0, 1.8), (0.05, 1.75)
+    write_wrdata(folder / "function.dat", {
+        "time": time,
+        "tankp": 0.9 + tank * sine,
+        "tankn": 0.9 - tank * sine,
+        "outp": clock(time, F_TANK, duty_p, *(small if small_on_p else full), delay=0.1e-9),
+        "outn": clock(time, F_TANK, duty_n, *(full if small_on_p else small), delay=0.3e-9),
+        "ntail": np.full_like(time, 0.2),
+        "vdd": 1.8 + 0.01 * np.sin(4 * math.pi * F_TANK * time),
+    })
+
+
+def run_measure(*arguments):
+    return subprocess.run([sys.executable, "-m", "lcvco.measure", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, check=False)
+
+
+@pytest.mark.parametrize("duty_p, duty_n, expected_duty, small_on_p", [
+    (44, 53, 44, False),
+    (53, 44, 44, True),
+    (47, 56, 56, False),
+    (56, 47, 56, True),
+])
+def test_function_figures(tmp_path, duty_p, duty_n, expected_duty, small_on_p):
+    function_record(tmp_path, duty_p, duty_n, small_on_p)
+    result = run_measure("function", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    assert set(figures) == {"f_mid_ghz", "clock_swing_pct", "duty_pct"}
+    assert figures["f_mid_ghz"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["clock_swing_pct"] == pytest.approx(100 * 1.7 / 1.8, abs=0.01)
+    assert figures["duty_pct"] == pytest.approx(expected_duty, abs=0.01)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("absent", "cannot read"),
+    ("garbled", "non-numeric"),
+    ("no outn", "no vector outn"),
+    ("flat", "no oscillation"),
+])
+def test_function_failures_print_no_figure(tmp_path, damage, message):
+    function_record(tmp_path, 50, 50, False, tank=0.001 if damage == "flat" else 0.6)
+    path = tmp_path / "function.dat"
+    if damage == "absent":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[100] = lines[100].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "no outn":
+        path.write_text(path.read_text().replace("outn", "outx", 1))
+    result = run_measure("function", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
