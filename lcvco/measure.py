@@ -316,23 +316,89 @@ def knee_voltage(vds, current, reference_vds, fraction=0.9):
 
 # BENCH FIGURES
 
-def function_figures(folder):
-    waves = read_wrdata(folder / "function.dat", required=("time", "tankp", "tankn", "outp", "outn", "vdd"))
+TANK = ("xvco.tankp", "xvco.tankn")
+SUPPLY = ("vsupply#branch", "viref#branch")
+KNEE_REFERENCE_VDS = 0.6
+KICK_TARGET = 1e-3
+KICK_TOLERANCE = 0.1
+T_ENABLE = 1.05e-9                  # en source edge plus half its 100 ps rise
+CODES = range(8)
+TUNE_ENDS = ("low", "high")         # vtune at 0 and at vdd
+
+
+def _settled(waves):
     time = waves["time"]
-    settled = oscillation(time, waves["tankp"] - waves["tankn"])
+    return time, oscillation(time, waves[TANK[0]] - waves[TANK[1]])
+
+
+def supply_current(time, waves, start, end):
+    """Mean current drawn from vdd plus the current sourced into iref."""
+    drawn = -np.asarray(waves[SUPPLY[0]]) + np.asarray(waves[SUPPLY[1]])
+    return mean_over(time, drawn, start, end)
+
+
+def function_figures(folder):
+    waves = read_wrdata(folder / "function.dat",
+                        required=TANK + ("outp", "outn", "xvco.ntail", "vdd") + SUPPLY)
+    knee = read_wrdata(folder / "tail.dat", required=("v-sweep", "vknee#branch"))
+    time, settled = _settled(waves)
     window = (settled.start, settled.end)
     vdd = mean_over(time, waves["vdd"], *window)
     swings = [clock_swing(time, waves[name], *window) for name in ("outp", "outn")]
     duties = [duty(time, waves[name], vdd / 2, *window) for name in ("outp", "outn")]
+    knee_vds = knee_voltage(knee["v-sweep"], knee["vknee#branch"], KNEE_REFERENCE_VDS)
     return {
         "f_mid_ghz": settled.frequency / 1e9,
         "clock_swing_pct": 100 * min(swings) / vdd,
         "duty_pct": max(duties, key=lambda value: abs(value - 50)),
+        "tail_headroom_mv": 1e3 * (mean_over(time, waves["xvco.ntail"], *window) - knee_vds),
+        "tank_swing_vpp": settled.swing,
+        "total_ma": 1e3 * supply_current(time, waves, *window),
+    }
+
+
+def startup_figures(folder):
+    imbalances, delays = [], []
+    for code in (0, 7):
+        waves = read_wrdata(folder / f"startup_{code}.dat", required=TANK)
+        time, settled = _settled(waves)
+        diff = waves[TANK[0]] - waves[TANK[1]]
+        kick = first_peak(time, diff, T_ENABLE, settled.start, floor=KICK_TARGET / 10)
+        imbalances.append(abs(kick.value))
+        delays.append(startup_time(time, diff, T_ENABLE, settled.swing))
+    figures = {"imbalance_mv": 1e3 * max(imbalances, key=lambda value: abs(value - KICK_TARGET))}
+
+    # A start-up time from a kick of the wrong size is no measure of the row.
+    if abs(figures["imbalance_mv"] / 1e3 - KICK_TARGET) <= KICK_TOLERANCE * KICK_TARGET:
+        figures["startup_ns"] = 1e9 * max(delays)
+    return figures
+
+
+def tuning_figures(folder):
+    bands, swings, currents = [], [], []
+    for code in CODES:
+        band = []
+        for end in TUNE_ENDS:
+            waves = read_wrdata(folder / f"tuning_{code}_{end}.dat", required=TANK + SUPPLY)
+            time, settled = _settled(waves)
+            band.append(settled.frequency)
+            swings.append(settled.swing)
+            currents.append(supply_current(time, waves, settled.start, settled.end))
+        bands.append(band)
+    low, high = band_edges(bands)
+    return {
+        "f_low_ghz": low / 1e9,
+        "f_high_ghz": high / 1e9,
+        "overlap_mhz": band_overlap(bands) / 1e6,
+        "swing_vpp": min(swings),
+        "idd_ma": 1e3 * max(currents),
     }
 
 
 BENCHES = {
     "function": function_figures,
+    "startup": startup_figures,
+    "tuning": tuning_figures,
 }
 
 

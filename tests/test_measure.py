@@ -243,12 +243,22 @@ def function_record(folder, duty_p, duty_n, small_on_p, tank=0.6):
     full, small = (0.0, 1.8), (0.05, 1.75)
     write_wrdata(folder / "function.dat", {
         "time": time,
-        "tankp": 0.9 + tank * sine,
-        "tankn": 0.9 - tank * sine,
+        "xvco.tankp": 0.9 + tank * sine,
+        "xvco.tankn": 0.9 - tank * sine,
         "outp": clock(time, F_TANK, duty_p, *(small if small_on_p else full), delay=0.1e-9),
         "outn": clock(time, F_TANK, duty_n, *(full if small_on_p else small), delay=0.3e-9),
-        "ntail": np.full_like(time, 0.2),
+        "xvco.ntail": np.full_like(time, 0.2),
         "vdd": 1.8 + 0.01 * np.sin(4 * math.pi * F_TANK * time),
+        "vsupply#branch": np.full_like(time, -0.7e-3),
+        "viref#branch": np.full_like(time, 0.1e-3),
+    })
+
+    # Tail sinks 450 uA once VDS passes 100 mV, so its 90% knee is at 90 mV.
+    vds = np.linspace(0, 0.8, 161)
+    write_wrdata(folder / "tail.dat", {
+        "v-sweep": vds,
+        "knee_drain": vds,
+        "vknee#branch": -450e-6 * np.minimum(1, vds / 0.1),
     })
 
 
@@ -271,10 +281,14 @@ def test_function_figures(tmp_path, duty_p, duty_n, expected_duty, small_on_p):
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    assert set(figures) == {"f_mid_ghz", "clock_swing_pct", "duty_pct"}
+    assert set(figures) == {"f_mid_ghz", "clock_swing_pct", "duty_pct", "tail_headroom_mv",
+                            "tank_swing_vpp", "total_ma"}
     assert figures["f_mid_ghz"] == pytest.approx(2.4, rel=1e-4)
     assert figures["clock_swing_pct"] == pytest.approx(100 * 1.7 / 1.8, abs=0.01)
     assert figures["duty_pct"] == pytest.approx(expected_duty, abs=0.01)
+    assert figures["tail_headroom_mv"] == pytest.approx(110, abs=0.5)
+    assert figures["tank_swing_vpp"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["total_ma"] == pytest.approx(0.8, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -282,6 +296,7 @@ def test_function_figures(tmp_path, duty_p, duty_n, expected_duty, small_on_p):
     ("garbled", "non-numeric"),
     ("no outn", "no vector outn"),
     ("flat", "no oscillation"),
+    ("no tail sweep", "cannot read"),
 ])
 def test_function_failures_print_no_figure(tmp_path, damage, message):
     function_record(tmp_path, 50, 50, False, tank=0.001 if damage == "flat" else 0.6)
@@ -294,7 +309,120 @@ def test_function_failures_print_no_figure(tmp_path, damage, message):
         path.write_text("\n".join(lines) + "\n")
     elif damage == "no outn":
         path.write_text(path.read_text().replace("outn", "outx", 1))
+    elif damage == "no tail sweep":
+        (tmp_path / "tail.dat").unlink()
     result = run_measure("function", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+# START-UP
+
+T_ENABLE = 1.05e-9
+
+
+def startup_record(path, kick, tau, final=2.0, stop=60e-9):
+    """Logistic envelope from kick to final with time constant tau, starting at T_ENABLE."""
+    time = uneven_time(stop)
+    since = np.maximum(time - T_ENABLE, 0)
+    envelope = final / (1 + (final / kick - 1) * np.exp(-since / tau))
+    diff = np.where(time > T_ENABLE, envelope / 2 * np.sin(2 * math.pi * F_TANK * since), 0)
+    write_wrdata(path, {"time": time, "xvco.tankp": 1 + diff / 2, "xvco.tankn": 1 - diff / 2})
+    quarter = 1 / (4 * F_TANK)
+    first_peak = final / (1 + (final / kick - 1) * math.exp(-quarter / tau)) / 2
+    return tau * math.log(9 * (final / kick - 1)), first_peak
+
+
+@pytest.mark.parametrize("slow_code", [0, 7])
+def test_startup_takes_the_slower_code(tmp_path, slow_code):
+    # The envelope is peak to peak, so a 2 mV start leaves a first peak near 1 mV.
+    delays, peaks = {}, {}
+    for code in (0, 7):
+        tau = 3e-9 if code == slow_code else 1.5e-9
+        delays[code], peaks[code] = startup_record(tmp_path / f"startup_{code}.dat", 2e-3, tau)
+    figures = figures_of(run_measure("startup", tmp_path))
+    assert figures["startup_ns"] == pytest.approx(1e9 * delays[slow_code], abs=0.1)
+    assert figures["imbalance_mv"] == pytest.approx(1e3 * max(peaks.values()), rel=0.01)
+
+
+@pytest.mark.parametrize("large_code", [0, 7])
+def test_startup_prints_no_delay_for_a_wrong_kick(tmp_path, large_code):
+    for code in (0, 7):
+        startup_record(tmp_path / f"startup_{code}.dat", 3e-3 if code == large_code else 2e-3, 2e-9)
+    figures = figures_of(run_measure("startup", tmp_path))
+    assert set(figures) == {"imbalance_mv"}
+    assert figures["imbalance_mv"] == pytest.approx(1.5, abs=0.1)
+
+
+def test_startup_fails_without_a_code(tmp_path):
+    startup_record(tmp_path / "startup_0.dat", 2e-3, 2e-9)
+    result = run_measure("startup", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "startup_7.dat" in result.stderr
+
+
+# TUNING
+
+def tuning_frequency(code, end):
+    return 2.6e9 - 25e6 * code + (40e6 if end == "high" else 0)
+
+
+def tuning_records(folder, weak=(None, None), hungry=(None, None), dead=(None, None)):
+    for code in range(8):
+        for end in ("low", "high"):
+            frequency = tuning_frequency(code, end)
+            time = uneven_time(45 / frequency)
+            amplitude = 0.2 if (code, end) == weak else (0.0 if (code, end) == dead else 0.6)
+            sine = amplitude * np.sin(2 * math.pi * frequency * time)
+            current = -1.5e-3 if (code, end) == hungry else -0.9e-3
+            write_wrdata(folder / f"tuning_{code}_{end}.dat", {
+                "time": time,
+                "xvco.tankp": 1 + sine,
+                "xvco.tankn": 1 - sine,
+                "vsupply#branch": np.full_like(time, current),
+                "viref#branch": np.full_like(time, 0.1e-3),
+            })
+
+
+@pytest.mark.parametrize("weak, hungry", [((1, "low"), (6, "high")), ((6, "high"), (1, "low"))])
+def test_tuning_figures(tmp_path, weak, hungry):
+    tuning_records(tmp_path, weak=weak, hungry=hungry)
+    figures = figures_of(run_measure("tuning", tmp_path))
+    assert figures["f_low_ghz"] == pytest.approx(2.425, rel=1e-4)
+    assert figures["f_high_ghz"] == pytest.approx(2.64, rel=1e-4)
+    assert figures["overlap_mhz"] == pytest.approx(15, abs=0.5)
+    assert figures["swing_vpp"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["idd_ma"] == pytest.approx(1.6, rel=1e-6)
+
+
+def test_tuning_gap_is_negative(tmp_path):
+    tuning_records(tmp_path)
+    slow = tmp_path / "tuning_3_high.dat"
+    slow.unlink()
+    frequency = 2.45e9
+    time = uneven_time(45 / frequency)
+    sine = 0.6 * np.sin(2 * math.pi * frequency * time)
+    write_wrdata(slow, {"time": time, "xvco.tankp": 1 + sine, "xvco.tankn": 1 - sine,
+                        "vsupply#branch": np.full_like(time, -0.9e-3),
+                        "viref#branch": np.full_like(time, 0.1e-3)})
+    figures = figures_of(run_measure("tuning", tmp_path))
+    # code 3 spans 2.45 to 2.525 GHz, code 4 2.5 to 2.54 GHz, code 2 2.55 to 2.59 GHz
+    assert figures["overlap_mhz"] == pytest.approx(-25, abs=0.5)
+
+
+@pytest.mark.parametrize("damage", ["dead", "missing"])
+def test_tuning_fails_on_a_silent_or_missing_run(tmp_path, damage):
+    tuning_records(tmp_path, dead=(4, "low") if damage == "dead" else (None, None))
+    if damage == "missing":
+        (tmp_path / "tuning_5_high.dat").unlink()
+    result = run_measure("tuning", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
