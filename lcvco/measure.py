@@ -294,6 +294,25 @@ def loop_gain(freq, y_active, y_passive):
     return LoopGain(gain=float(-active / passive), frequency=float(resonance))
 
 
+def fundamental_admittance(time, voltage, current, start, end, frequency):
+    """Current over voltage at the fundamental, from phasors over a window of whole cycles."""
+    time, voltage, current = _samples(time, voltage, current)
+    cycles = (end - start) * frequency
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-3:
+        raise MeasurementError(f"the window holds {cycles:.4g} cycles, a whole number is needed")
+
+    def phasor(signal):
+        window_time, window = _window(time, signal, start, end)
+        carrier = np.exp(-2j * math.pi * frequency * window_time)
+        product = window * carrier
+        return np.sum((product[1:] + product[:-1]) * np.diff(window_time)) / (end - start)
+
+    drive = phasor(voltage)
+    if abs(drive) == 0:
+        raise MeasurementError("the voltage has no fundamental")
+    return complex(phasor(current) / drive)
+
+
 def knee_voltage(vds, current, reference_vds, fraction=0.9):
     """VDS where the drain current first reaches fraction of its value at reference_vds."""
     vds, current = _samples(vds, current)
@@ -395,8 +414,33 @@ def tuning_figures(folder):
     }
 
 
+def pair_figures(folder):
+    waves = read_wrdata(folder / "pair.dat", required=("time", "vdiff", "idiff"))
+    time = waves["time"]
+    drive = oscillation(time, waves["vdiff"], cycles=10)
+    admittance = fundamental_admittance(time, waves["vdiff"], waves["idiff"],
+                                        drive.start, drive.end, drive.frequency)
+    return {
+        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * drive.frequency),
+        "g_diff_us": 1e6 * admittance.real,
+    }
+
+
+def loopgain_figures(folder):
+    """The deck injects 1 A across the tank, so its total admittance is 1/vdiff."""
+    waves = read_wrdata(folder / "loopgain.dat", required=("frequency", "vdiff", "ipair"))
+    vdiff = waves["vdiff"]
+    if not np.iscomplexobj(vdiff) or np.any(vdiff == 0):
+        raise MeasurementError("vdiff must be a complex AC record with no zero")
+    active = waves["ipair"] / vdiff
+    result = loop_gain(waves["frequency"], active, 1 / vdiff - active)
+    return {"loop_gain": result.gain, "f_zero_ghz": result.frequency / 1e9}
+
+
 BENCHES = {
     "function": function_figures,
+    "pair": pair_figures,
+    "loopgain": loopgain_figures,
     "startup": startup_figures,
     "tuning": tuning_figures,
 }

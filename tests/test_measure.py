@@ -13,6 +13,7 @@ from lcvco.measure import (
     clock_swing,
     duty,
     first_peak,
+    fundamental_admittance,
     knee_voltage,
     loop_gain,
     mean_over,
@@ -424,5 +425,76 @@ def test_tuning_fails_on_a_silent_or_missing_run(tmp_path, damage):
     if damage == "missing":
         (tmp_path / "tuning_5_high.dat").unlink()
     result = run_measure("tuning", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# PAIR ADMITTANCE
+
+def pair_record(folder, capacitance, conductance, frequency=2.44e9, amplitude=1.5):
+    time = uneven_time(20 / frequency, shortest=1e-12, longest=3e-12)
+    phase = 2 * math.pi * frequency * time
+    vdiff = amplitude * np.sin(phase)
+    # third harmonic in the current, which the fundamental must ignore
+    idiff = (conductance * vdiff + capacitance * amplitude * 2 * math.pi * frequency * np.cos(phase)
+             + 1e-4 * np.sin(3 * phase))
+    write_wrdata(folder / "pair.dat", {"time": time, "vdiff": vdiff, "idiff": idiff})
+
+
+@pytest.mark.parametrize("capacitance, conductance", [(100e-15, 100e-6), (140e-15, -430e-6)])
+def test_pair_figures(tmp_path, capacitance, conductance):
+    pair_record(tmp_path, capacitance, conductance)
+    figures = figures_of(run_measure("pair", tmp_path))
+    assert figures["c_diff_ff"] == pytest.approx(1e15 * capacitance, rel=2e-3)
+    assert figures["g_diff_us"] == pytest.approx(1e6 * conductance, rel=2e-3)
+
+
+def test_fundamental_admittance_needs_whole_cycles():
+    time = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(MeasurementError, match="whole number"):
+        fundamental_admittance(time, np.sin(time), np.sin(time), 0, 0.9e-9, 2.5e9)
+
+
+def test_pair_fails_on_a_missing_current(tmp_path):
+    pair_record(tmp_path, 100e-15, 100e-6)
+    path = tmp_path / "pair.dat"
+    path.write_text(path.read_text().replace("idiff", "ileft", 1))
+    result = run_measure("pair", tmp_path)
+    assert result.returncode != 0
+    assert "no vector idiff" in result.stderr
+
+
+# LOOP GAIN FROM AN AC RECORD
+
+def loopgain_record(folder, active_conductance, complex_vdiff=True):
+    frequency = np.geomspace(1.5e9, 4e9, 800)
+    omega = 2 * math.pi * frequency
+    active = active_conductance + 1j * omega * 140e-15
+    passive = 0.4e-3 + 1j * omega * 250e-15 + 1 / (1j * omega * 12e-9)
+    vdiff = 1 / (active + passive)
+    vectors = {"frequency": frequency}
+    if complex_vdiff:
+        # a complex vector is two adjacent columns under one name
+        lines = [" frequency        vdiff            vdiff            ipair            ipair"]
+        for f, v, i in zip(frequency, vdiff, active * vdiff):
+            lines.append(f" {f: .10e} {v.real: .10e} {v.imag: .10e} {i.real: .10e} {i.imag: .10e}")
+        (folder / "loopgain.dat").write_text("\n".join(lines) + "\n")
+    else:
+        vectors.update(vdiff=np.abs(vdiff), ipair=np.abs(active * vdiff))
+        write_wrdata(folder / "loopgain.dat", vectors)
+    return 1 / (2 * math.pi * math.sqrt(12e-9 * 390e-15))
+
+
+@pytest.mark.parametrize("active_conductance, expected", [(-1.2e-3, 3.0), (0.2e-3, -0.5)])
+def test_loopgain_figures(tmp_path, active_conductance, expected):
+    resonance = loopgain_record(tmp_path, active_conductance)
+    figures = figures_of(run_measure("loopgain", tmp_path))
+    assert figures["loop_gain"] == pytest.approx(expected, rel=1e-3)
+    assert figures["f_zero_ghz"] == pytest.approx(resonance / 1e9, rel=1e-3)
+
+
+def test_loopgain_rejects_a_real_record(tmp_path):
+    loopgain_record(tmp_path, -1.2e-3, complex_vdiff=False)
+    result = run_measure("loopgain", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
