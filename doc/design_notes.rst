@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each note below is a failure that a bench or a table showed during the first cut, with its
+cause and the fix that is now in the cells or benches.
+
+Tail mirror ratio lost to DIBL
+------------------------------
+
+- Seen: with the tail and reference devices at L = 0.15 um, the tail delivered 35% less
+  than 4.5 times the reference at VDS = 0.3 V (gm/ID sweep of nfet_01v8 at typical).
+- Cause: the reference diode sits at VDS = VGS, about 0.7 V, while the tail sits near 0.3 V.
+  At the shortest length the drain-induced barrier lowering between those two drain
+  voltages is large.
+- Fix: both devices moved to L = 0.5 um, which loses 7% at the same point and keeps
+  vdsat near 96 mV.
+
+Loop gain below 2 at slow_cold
+------------------------------
+
+- Seen: with 60 um of pfet_01v8 and 10 um of nfet_01v8_lvt a side, the loop-gain bench gave
+  1.94 at slow_cold with a lossless 250 fF stand-in for the bank, and 35 of 40 mismatch
+  samples fell below 2. The tail node sat at 12 mV and the pair drew 74 uA instead of 450 uA.
+- Cause: at ss and -40 C, VSG of the pfet plus VGS of the nfet take the whole 1.62 V supply
+  at the balanced point, so the stack's own width sets the current and the tail is deep in
+  triode. The tables give about 1.02 V plus 0.68 V even at 100 uA a side.
+- Fix: both widths doubled (120 um and 20 um a side). The balanced current at slow_cold rises
+  to 129 uA and the loop gain to 3.1 with the same lossless load. The pair's large-signal
+  differential capacitance at typical rises from 71 fF to 143 fF, and the fixed MIM pair of
+  the bank pays for it.
+
+Start-up kick read during its own pulse
+---------------------------------------
+
+- Seen: a 100 ps kick current left a first differential peak of 1.34 mV while the ringing
+  that followed was 1.6 mV, so imbalance_mv did not describe the tank's state.
+- Cause: the pulse lasted a quarter of the tank period, so the peak fell inside the pulse.
+- Fix: the kick is now a 10 ps pulse with 5 ps edges, much shorter than the period, and the
+  first peak is searched after the en edge's midpoint (1.05 ns), after the pulse has ended.
