@@ -1,10 +1,24 @@
-* vco small-signal loop gain at the tank resonance
+* loopgain: small-signal loop gain at code 111 and vtune = 0
+* The top cell's wiring is repeated here with 0 V meters between the pair and the tank, so the
+* pair's admittance can be read apart from the rest. tests/test_benches.py holds it to cells/vco.spice.
 .include $ROOT/cells/vco_tank.spice
 
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-iref 0 iref 100u
-ven en 0 {vdd}
+* SUPPLY, REFERENCE, PINS
+vsupply vdd 0 {vdd}
+vsupply_ref ref_supply 0 {vdd}
+iset ref_gate 0 100u
+xref_diode ref_gate ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_copy iref ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vb2 b2_drive 0 {vdd}
+rb2 b2_drive b2 1k
+vb1 b1_drive 0 {vdd}
+rb1 b1_drive b1 1k
+vb0 b0_drive 0 {vdd}
+rb0 b0_drive b0 1k
+vvtune vtune_drive 0 0
+rvtune vtune_drive vtune 1k
 
 * ACTIVE SIDE BEHIND METERS
 vmeterp tankp pairp 0
@@ -13,11 +27,23 @@ xpair pairp pairn ntail vdd 0 vco_pair
 xtail ntail nbias en iref 0 vco_tail
 
 * PASSIVE SIDE
+xbank tankp tankn b2 b1 b0 vdd 0 vco_bank
+xvaractor tankp tankn vtune 0 vco_varactor
 xtank tankp tankn 0 vco_tank
-* Stand-in for the bank at code 111, the varactor at vtune = 0 and two buffers until those cells exist.
-cload tankp tankn 250f
+xbufp tankp outp nbias vdd 0 vco_buffer
+xbufn tankn outn nbias vdd 0 vco_buffer
+cwire_tankp tankp 0 30f
+cwire_tankn tankn 0 30f
+cwire_ntail ntail 0 5f
 
-* DIFFERENTIAL INJECTION
+* DIVIDER INPUTS
+vsupply_ff ff_supply 0 {vdd}
+xffp outp 0 0 0 ff_supply ff_supply qp sky130_fd_sc_hd__dfxtp_1
+cwire_outp outp 0 10f
+xffn outn 0 0 0 ff_supply ff_supply qn sky130_fd_sc_hd__dfxtp_1
+cwire_outn outn 0 10f
+
+* DIFFERENTIAL INJECTION, 1 A INTO TANKP
 iinject tankn tankp dc 0 ac 1
 
 .control
@@ -26,10 +52,8 @@ iinject tankn tankp dc 0 ac 1
 op
 let ntail_v = v(ntail)
 let tank_cm_v = v(tankp)
-let idd_ma = -i(vdd)*1e3
 echo "ntail_v = $&ntail_v"
 echo "tank_cm_v = $&tank_cm_v"
-echo "idd_ma = $&idd_ma"
 
 * SWEEP
 set wr_singlescale

@@ -1,0 +1,24 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def elements(text, start=None, end=None):
+    """Element lines of a netlist as tuples, optionally only those between two lines."""
+    lines = text.splitlines()
+    if start is not None:
+        lines = lines[lines.index(start) + 1:lines.index(end)]
+    return [tuple(line.split()) for line in lines if re.match(r"[xcr]", line, re.IGNORECASE)]
+
+
+def test_loopgain_deck_repeats_the_top_cell():
+    top = elements((ROOT / "cells/vco.spice").read_text(), ".subckt vco vdd vss en iref b2 b1 b0 vtune outp outn",
+                   ".ends vco")
+    deck = elements((ROOT / "benches/loopgain.spice").read_text())
+
+    # The deck's pair sits behind meters and its ground is node 0.
+    rename = {"pairp": "tankp", "pairn": "tankn", "0": "vss"}
+    deck = {tuple(rename.get(field, field) for field in element) for element in deck}
+    missing = [element for element in top if element not in deck]
+    assert not missing, f"elements of cells/vco.spice that benches/loopgain.spice lacks: {missing}"
