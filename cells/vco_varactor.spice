@@ -1,0 +1,27 @@
+.subckt vco_varactor tankp tankn vtune vss
+
+* TANKP SIDE, 9 FINGERS
+* nfet_01v8_lvt L = 0.35 inverted has Cgg 2.84 fF/um at VGS = 1.2 V (tables/gmid_nfet_01v8_lvt_typical.csv),
+* so 36 um a side gives about 51 fF differential at vtune = 0. L = 0.5 held large-signal Q to 26 at mid
+* tune and L = 0.25 lost a third of the span per um, so 0.35 is the compromise.
+xvp1 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp2 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp3 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp4 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp5 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp6 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp7 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp8 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvp9 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* TANKN SIDE, 9 FINGERS
+xvn1 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn2 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn3 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn4 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn5 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn6 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn7 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn8 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvn9 vtune tankn vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends vco_varactor
