@@ -8,14 +8,27 @@
 set wr_singlescale
 set wr_vecnames
 save xvco.tankp xvco.tankn
-tran 5p 80n 0 5p
-wrdata startup_0.dat xvco.tankp xvco.tankn
+let code = 0
+while code < 8
+  alterparam bit2 = $&code
+  alterparam bit1 = $&code
+  alterparam bit0 = $&code
 
-alterparam bit2 = 1
-alterparam bit1 = 1
-alterparam bit0 = 1
-reset
-tran 5p 80n 0 5p
-wrdata startup_7.dat xvco.tankp xvco.tankn
+  * KICK SIZED TO 1 MV
+  * The tank is linear at 1 mV, so one short probe run scales the kick charge to the code's
+  * capacitance at this corner. The first positive peak lies within half a period of the pulse.
+  alterparam kick = 32e-6
+  reset
+  tran 5p 1.5n 0 5p
+  let probe_diff = v(xvco.tankp) - v(xvco.tankn)
+  meas tran probe_peak max probe_diff from=1.05n to=1.4n
+  let kick_sized = 32e-6 * 1e-3 / probe_peak
+  alterparam kick = $&kick_sized
+  reset
+
+  tran 5p 80n 0 5p
+  wrdata startup_{$&code}.dat xvco.tankp xvco.tankn
+  let code = code + 7
+end
 .endc
 .end
