@@ -5,13 +5,19 @@
 * reference diode discharges nbias by itself and the tail stops.
 xen iref en nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* REFERENCE, 2 FINGERS
-* nfet_01v8 L = 0.5 at 2.5 uA/um: gm/ID 16, VGS 0.70 V and vdsat 96 mV typical (tables/gmid_nfet_01v8_typical.csv).
-* L = 0.15 lost 35% of the 1:4.5 ratio at VDS = 0.3 V through DIBL, L = 0.5 loses 7%.
+* REFERENCE, 4 FINGERS
+* nfet_01v8 L = 0.5 at 1.25 uA/um: gm/ID 18.5, VGS 0.66 V and vdsat 78 mV typical
+* (tables/gmid_nfet_01v8_typical.csv). L = 0.15 lost 35% of the 1:4.5 ratio at VDS = 0.3 V through DIBL,
+* L = 0.5 loses 7%.
 xref1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xref2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xref3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xref4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* TAIL, 9 FINGERS
+* TAIL, 18 FINGERS
+* At slow_cold the tail sits in triode under the pair's stack, so its on-resistance takes headroom from
+* the pair. Twice the area at the same density halves it, which moved the slow_cold loop gain from 1.93
+* to 2.21 with the 120/20 um pair.
 xtail1 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtail2 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtail3 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -21,4 +27,13 @@ xtail6 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xtail7 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtail8 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtail9 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail10 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail11 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail12 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail13 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail14 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail15 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail16 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail17 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail18 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends vco_tail

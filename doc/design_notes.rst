@@ -24,10 +24,16 @@ Loop gain below 2 at slow_cold
 - Cause: at ss and -40 C, VSG of the pfet plus VGS of the nfet take the whole 1.62 V supply
   at the balanced point, so the stack's own width sets the current and the tail is deep in
   triode. The tables give about 1.02 V plus 0.68 V even at 100 uA a side.
-- Fix: both widths doubled (120 um and 20 um a side). The balanced current at slow_cold rises
-  to 129 uA and the loop gain to 3.1 with the same lossless load. The pair's large-signal
-  differential capacitance at typical rises from 71 fF to 143 fF, and the fixed MIM pair of
-  the bank pays for it.
+- First fix: both widths doubled (120 um and 20 um a side). The balanced current at slow_cold
+  rose to 129 uA and the loop gain to 3.1 with the same lossless load. With the real bank,
+  varactor, buffers and bench reference in place of the stand-in it fell back to 1.93, and
+  40 mismatch samples gave 1.77 to 2.10.
+- Second cause: the tail is in triode at slow_cold, so its on-resistance (41 mV at the
+  balanced point) takes headroom from the stack.
+- Fix: the tail and its reference doubled in area at the same density (18 and 4 fingers),
+  and the pair widened to 150 um and 25 um a side. The nominal loop gain at slow_cold is 2.55,
+  and 40 mismatch samples give 2.36 to 2.68. The pair's large-signal differential capacitance
+  at typical rose from 71 fF to 182 fF, which the fixed MIM pair of the bank gives back.
 
 Start-up kick read during its own pulse
 ---------------------------------------
