@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Each finding below is one failing case that
+the review worked through by hand, stated in our words, with the change that the plan took and
+the bench or row that now shows the case. Figures marked CI come from ``signoff run
+signoff/vco.toml`` as .ci/run calls it, on the commit that carries this table. Block bench
+figures come from ``signoff sim signoff/vco.toml BENCH --corner CORNER``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The pair was budgeted at 40 fF, but the devices that carry its bias need three to five
+       times that, so code 000 at vtune = vdd could not reach 2.52 GHz at any corner.
+     - serious
+     - Tail held near 0.45 mA, pair sized from the gm/ID tables, and its capacitance paid for
+       out of the fixed MIM pair of the bank.
+     - The pair block bench (``pair``) prints c_diff_ff, the large-signal differential
+       capacitance at 2.44 GHz. Row tuning_high at every corner (CI).
+   * - R2
+     - The middle of the capacitance table gave 2.36 GHz, so the function point sat on the
+       lower band edge.
+     - serious
+     - The function point is code 011 at vtune = vdd/2, and the fixed MIM pair is sized to put
+       it at 2.44 GHz at typical.
+     - Row function_typical (CI). Rows tuning_low and tuning_high at typical (CI).
+   * - R3
+     - At slow_cold the two thresholds take most of 1.62 V, so the tail falls into triode.
+     - serious
+     - Pair at the shortest length, in moderate inversion. Where the tail still leaves
+       saturation, the slow_cold rows decide. They did decide: see "Loop gain below 2 at
+       slow_cold" in the design notes.
+     - tail_headroom_mv from the function bench at every corner (CI). Rows loop_gain, swing
+       and startup at slow_cold (CI).
+   * - R4
+     - A MIM unit moves +16% and -14% over the capacitance corners while the varactor's window
+       rides on a common mode that falls at slow_cold, so adjacent codes could leave a gap.
+     - serious
+     - Low-threshold varactor with a span of at least 1.6 bank steps at slow_cold.
+     - Row tuning_overlap at every corner (CI). The varactor block bench (``varactor``) prints
+       span_ff, and the bank block bench (``bank_cap``) prints step_ff. The crossing run of
+       passives against transistors is not run yet.
+   * - R5
+     - A plain inverter as the first buffer stage trips well below the tank's common mode,
+       which skews the divider clock's duty cycle at typical and fast_hot.
+     - serious
+     - The first stage is a scaled replica of one half of the core, tail copy included.
+     - duty_pct and row function_corners from the function bench at every corner (CI).
+   * - R6
+     - The model combined every capacitance except the pair's own, so it would read 4% to 5%
+       high against a 1% row.
+     - moderate
+     - The model will take the pair's complex admittance from the pair block bench at the
+       oscillation amplitude and frequency.
+     - Row model_agreement, which stays open until the model is written.
+   * - R7
+     - An off bank unit's switch nodes, pulled to vdd, follow most of the tank swing and pass
+       the 1.8 V devices' rating at fast_hot.
+     - moderate
+     - Weak hold devices from the tank nodes keep an off unit's switch nodes at the tank's
+       level. See "Changes after the review" for how they are gated.
+     - Project row bank_switch_swing at fast_hot from the bank block bench (CI).
+   * - R8
+     - A 1 mV .ic held across the coils' DC path drives current into them during the operating
+       point, so the tank starts from about 20 mV and start-up reads short.
+     - moderate
+     - The imbalance is a short differential charge pulse at the en edge, with no .ic.
+     - imbalance_mv from the startup bench at every corner, and startup_ns printed only within
+       10% of 1 mV (CI).
+
+Ladder figures
+--------------
+
+The review quoted the error of L at 2.44 GHz against a 40-section ladder as 15.5%, 6.7%, 2.3%
+and 0.95% for N = 1, 2, 5 and 10. Those are the one-port figures, Im(1/Y11) over omega. The
+generator's tests extract L from -1/Y12, as the specification asks, and give 12.3%, 5.8%, 2.1%
+and 0.90% (tests/test_ladder.py). Both fall monotonically with N.
