@@ -1,32 +1,30 @@
-.subckt vco_buffer in out nbias vdd vss
+.subckt vco_buffer in out vdd vss
 
-* REPLICA HALF
-* One half of vco_pair scaled by 1/4.5 on one vco_tail finger (50 uA), so both devices run at the core's
-* current density and the trip point sits at the tank common mode. pfet_01v8 L = 0.15 at 3.75 uA/um is at
-* VSG 0.81 V, nfet_01v8_lvt L = 0.15 at 22.5 uA/um at VGS 0.75 V (tables/gmid_*_typical.csv).
-xrp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.15 ad=1.934 as=1.934 pd=13.92 ps=13.92
-xrp2 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=6.67 l=0.15 ad=1.934 as=1.934 pd=13.92 ps=13.92
-xrn mid in rtail vss sky130_fd_pr__nfet_01v8_lvt w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+* COUPLING
+* The first inverter is AC coupled and biased at its own trip point, so the duty cycle does not follow the
+* tank common mode (0.96 V to 1.45 V over the corners). 40 fF is six times the inverter's input, which keeps
+* 85% of the tank swing and about 6.5 fF on the tank node (buffer bench cin_ff).
+xcc in gate sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
-* TAIL COPY
-* nfet_01v8 L = 0.5 at 2.5 uA/um, VGS 0.70 V, the same finger as vco_tail (tables/gmid_nfet_01v8_typical.csv).
-xrt rtail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* FIRST INVERTER, SELF-BIASED
+* Low-threshold devices on both sides, because at slow_cold VT of nfet_01v8 and pfet_01v8 add up to 1.71 V
+* against a 1.62 V supply (0.79 V and 0.92 V) and a standard inverter is off at its own trip point.
+* nfet_01v8_lvt L = 0.15 gives 30 uA/um at VGS 0.8 V there, pfet_01v8_lvt L = 0.35 gives 8.3 uA/um
+* (tables/gmid_*_lvt_slow_cold.csv). The pfet width sets the trip point against the output inverter's,
+* and 2.25 um centres duty_pct (2.0 um gives 53% and 2.5 um gives 47% at typical).
+xn1 mid gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
-* The replica tail is bypassed with 102 fF because, unlike ntail in the core, it has no opposite half to
-* hold it still. Without it rtail follows mid and the low level of mid stays above 0.65 V at slow_cold.
-xct rtail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* COUPLING AND SELF-BIAS
-* The output inverter is AC coupled and biased at its own trip point through about 110 kOhm, because the
-* low level of mid rides on rtail (0.3 V to 0.8 V over the corners) and leaves a DC-coupled pfet_01v8
-* nearly off at slow_cold. The 40 fF coupling cap is six times the inverter gate (Cgg near 1.1 fF/um)
-* and the bias corner is near 30 MHz.
-xcc mid gate sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-xrb gate out vss sky130_fd_pr__res_xhigh_po w=0.35 l=15
+* BIAS FEEDBACK
+* A long transmission gate instead of a poly resistor, 61 kOhm at fast_hot to 870 kOhm at slow_cold, so the
+* bias corner stays below 10 MHz and the gate stays small.
+xfn gate vdd mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp gate vss mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT INVERTER
-* At full gate drive and slow_cold, nfet_01v8 gives 364 uA/um and pfet_01v8 90 uA/um at L = 0.15
-* (tables/gmid_*_slow_cold.csv). A ratio of 3.3 rather than 4 keeps fast_hot duty near 50%.
-xon out gate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xop out gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The divider clock pin and 10 fF of wire make about 16 fF. At slow_cold and full gate drive nfet_01v8_lvt
+* gives 436 uA/um and pfet_01v8_lvt 105 uA/um (tables/gmid_*_lvt_slow_cold.csv), so 1.5 um and 4.5 um
+* switch it in about 50 ps, an eighth of the period.
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends vco_buffer

@@ -43,3 +43,24 @@ Start-up kick read during its own pulse
 - Cause: the pulse lasted a quarter of the tank period, so the peak fell inside the pulse.
 - Fix: the kick is now a 10 ps pulse with 5 ps edges, much shorter than the period, and the
   first peak is searched after the en edge's midpoint (1.05 ns), after the pulse has ended.
+
+Divider clock short of the rails at slow_cold
+---------------------------------------------
+
+- Seen: with the replica first stage of the plan (pfet_01v8 over nfet_01v8_lvt over a copy of
+  one tail finger) and an AC-coupled standard inverter after it, clock_swing_pct was 95.5% at
+  typical and 90.3% at fast_hot but 24.4% at slow_cold. The replica's output swung only
+  0.47 V there, and the output inverter's gate 0.40 V around 0.73 V.
+- Cause: the replica's pull-down is held to its 50 uA tail, which charges its own output by
+  only about 0.3 V in half a period. Behind it, VT of nfet_01v8 and pfet_01v8 add up to
+  1.71 V at ss and -40 C (0.79 V and 0.92 V), more than the 1.62 V supply, so a standard
+  inverter is nearly off at its own trip point and cannot regenerate a small swing.
+- Fix: the replica is gone. The tank drives a 40 fF MIM into a self-biased inverter, held at
+  its trip point by a long transmission gate, and a second inverter drives the clock pin.
+  Both inverters use nfet_01v8_lvt and pfet_01v8_lvt (VT 0.65 V and 0.60 V at slow_cold),
+  and the first one's pfet width centres the duty cycle. The function bench now gives
+  104.0%, 103.1% and 101.6% at typical, slow_cold and fast_hot, with duty_pct 51.3%, 48.5%
+  and 50.3% (``signoff sim signoff/vco.toml function --corner CORNER``). The buffer no
+  longer needs nbias, so that port is dropped.
+- The poly resistor that biased the earlier AC-coupled stage (res_xhigh_po, which can give a
+  false operating point in ngspice) went with it.

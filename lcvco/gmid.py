@@ -16,6 +16,7 @@ DEVICES = {
     "nfet_01v8_lvt": ("sky130_fd_pr__nfet_01v8_lvt", "n"),
     "nfet_01v8": ("sky130_fd_pr__nfet_01v8", "n"),
     "pfet_01v8": ("sky130_fd_pr__pfet_01v8", "p"),
+    "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", "p"),
 }
 CORNERS = {
     "typical": ("tt", 27.0),
@@ -23,6 +24,7 @@ CORNERS = {
     "fast_hot": ("ff", 85.0),
 }
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5)  # um
+SHORTEST = {"pfet_01v8_lvt": 0.35}  # um, the kit has no shorter bin for this device
 DRAIN_VOLTAGES = (0.9, 0.3)  # V
 WIDTH = 10.0  # um, the lvt device has no bin narrower than 0.42 um
 DIFFUSION = 0.29  # um, source and drain extension for ad, as, pd, ps
@@ -80,9 +82,14 @@ def vector_name(device, instance, parameter):
     return f"@m.{instance}.m{model}[{parameter}]"
 
 
+def lengths(device):
+    shortest = SHORTEST.get(device, LENGTHS[0])
+    return tuple(length for length in LENGTHS if length >= shortest)
+
+
 def instances():
     for device_index, device in enumerate(DEVICES):
-        for length_index, length in enumerate(LENGTHS):
+        for length_index, length in enumerate(lengths(device)):
             for vds_index, vds in enumerate(DRAIN_VOLTAGES):
                 yield device, length, vds, instance_name(device_index, length_index, vds_index)
 
