@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SECTIONS := 10
 
-.PHONY: all tank tank-check gmid test typical signoff clean
+.PHONY: all tank tank-check gmid test typical signoff plots clean
 
 all: tank-check test
 
@@ -25,10 +25,15 @@ test:
 # WHOLE CIRCUIT AT TYPICAL
 typical:
 	signoff sim signoff/vco.toml function --corner typical
-	signoff sim signoff/vco.toml tuning --corner typical
 
 signoff: tank-check
 	signoff run signoff/vco.toml
+
+# DATASHEET FIGURES
+# RUN must name the run that filled build/signoff/vco/spec, because every figure prints it.
+plots:
+	test -n "$(RUN)" || { echo 'set RUN, for example RUN="signoff run signoff/vco.toml, commit abc1234"'; exit 1; }
+	$(PYTHON) -m lcvco.plots --run build/signoff/vco/spec --label "$(RUN)" --output doc/plots
 
 clean:
 	rm -rf build

@@ -23,8 +23,8 @@ cd tankp tankn 250f
 ikick tankp tankn pulse(0 1m 0 10p 10p 100p 1)
 
 * BUFFERS AND DIVIDER LOADS
-xbuf_p tankp clkp vbuf 0 vco_buffer
-xbuf_n tankn clkn vbuf 0 vco_buffer
+xbuf_p tankp clkp en vbuf 0 vco_buffer
+xbuf_n tankn clkn en vbuf 0 vco_buffer
 xff_p clkp 0 0 0 vff vff qp sky130_fd_sc_hd__dfxtp_1
 xff_n clkn 0 0 0 vff vff qn sky130_fd_sc_hd__dfxtp_1
 cwire_p clkp 0 10f
@@ -34,7 +34,7 @@ cwire_n clkn 0 10f
 * A third buffer on an ideal sine with the same load gives the input capacitance, which cannot be
 * separated from the tank current in the oscillator.
 vsin sin 0 dc {cm} sin({cm} {amp} {fdrive} 0 0 0)
-xbuf_c sin clkc vff 0 vco_buffer   $ kept off vbuf so ibuf_ma counts two buffers
+xbuf_c sin clkc en vff 0 vco_buffer   $ kept off vbuf so ibuf_ma counts two buffers
 xff_c clkc 0 0 0 vff vff qc sky130_fd_sc_hd__dfxtp_1
 cwire_c clkc 0 10f
 

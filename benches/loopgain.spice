@@ -30,8 +30,8 @@ xtail ntail nbias en iref 0 vco_tail
 xbank tankp tankn b2 b1 b0 vdd 0 vco_bank
 xvaractor tankp tankn vtune 0 vco_varactor
 xtank tankp tankn 0 vco_tank
-xbufp tankp outp vdd 0 vco_buffer
-xbufn tankn outn vdd 0 vco_buffer
+xbufp tankp outp en vdd 0 vco_buffer
+xbufn tankn outn en vdd 0 vco_buffer
 cwire_tankp tankp 0 30f
 cwire_tankn tankn 0 30f
 cwire_ntail ntail 0 5f

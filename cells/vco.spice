@@ -12,8 +12,8 @@ xvaractor tankp tankn vtune vss vco_varactor
 xtank tankp tankn vss vco_tank
 
 * BUFFERS
-xbufp tankp outp vdd vss vco_buffer
-xbufn tankn outn vdd vss vco_buffer
+xbufp tankp outp en vdd vss vco_buffer
+xbufn tankn outn en vdd vss vco_buffer
 
 * ESTIMATED WIRE LOADS
 * Core to coil ports, 15 fF differential

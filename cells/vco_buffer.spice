@@ -1,4 +1,12 @@
-.subckt vco_buffer in out vdd vss
+.subckt vco_buffer in out en vdd vss
+
+* ENABLE
+* With en low the feedback opens and the first inverter's input is pulled to vss, so out rests low
+* and neither inverter sits at its trip point. Left self-biased, the two buffers drew 0.37 mA at
+* typical with the tail off. Smallest devices, because they switch only with en.
+xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COUPLING
 * The first inverter is AC coupled and biased at its own trip point, so the duty cycle does not follow the
@@ -18,8 +26,8 @@ xp1 mid gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.65
 * BIAS FEEDBACK
 * A long transmission gate instead of a poly resistor, 61 kOhm at fast_hot to 870 kOhm at slow_cold, so the
 * bias corner stays below 10 MHz and the gate stays small.
-xfn gate vdd mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfp gate vss mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn gate en mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfp gate enb mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT INVERTER
 * The divider clock pin and 10 fF of wire make about 16 fF. At slow_cold and full gate drive nfet_01v8_lvt

@@ -61,6 +61,22 @@ Divider clock short of the rails at slow_cold
   and the first one's pfet width centres the duty cycle. The function bench now gives
   104.0%, 103.1% and 101.6% at typical, slow_cold and fast_hot, with duty_pct 51.3%, 48.5%
   and 50.3% (``signoff sim signoff/vco.toml function --corner CORNER``). The buffer no
-  longer needs nbias, so that port is dropped.
+  longer needs nbias, so that port is dropped. The figures above were taken before the
+  enable gating of the next note, and the full run after it is in the README.
 - The poly resistor that biased the earlier AC-coupled stage (res_xhigh_po, which can give a
   false operating point in ngspice) went with it.
+
+Buffers drawing current with en low
+-----------------------------------
+
+- Seen: with en low and the tail off, the operating point of the whole circuit drew 0.37 mA
+  at typical and 0.70 mA at fast_hot, and outp sat at 1.15 V. This was the operating point
+  that benches/powerdown.spice now runs, taken on the buffer before this fix.
+- Cause: a self-biased inverter sits at its own trip point whenever its input carries no
+  signal, and its output holds the output inverter at the trip point too.
+- Fix: en now opens the feedback transmission gate and a small nfet pulls the first
+  inverter's input to vss, so out rests low. The powerdown bench now prints idd_off_ua of
+  0.014 at typical and 2.1 at fast_hot, with both outputs within 1 mV of vss
+  (``signoff sim signoff/vco.toml powerdown --corner CORNER``). In the function bench the clocks reach full swing as soon
+  as the tank does (about 20 ns after en at slow_cold), so the bias of the first inverter
+  does not hold them back.

@@ -1,0 +1,184 @@
+Datasheet: 2.4 GHz LC VCO
+=========================
+
+The vco macro is a complementary cross-coupled LC oscillator for SKY130 that covers 2.36 GHz
+to 2.52 GHz at every corner, before trim. Coarse tuning is a 3-bit binary MIM bank and fine
+tuning is a pair of inversion-mode NMOS varactors on vtune. Each tank node drives one divider
+input through an AC-coupled inverter pair, so the outputs are rail-to-rail clocks.
+
+Every figure here is from the schematic with estimated wire loads, from ``signoff run
+signoff/vco.toml`` on commit 5598b92. The core is not drawn yet, so no figure is from an
+extracted layout.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.8 V
+     - 27 C
+     - nominal
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+The reference current is 100 uA, sourced into iref by a pfet_01v8 mirror outside the macro.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, ground
+   * - en
+     - input
+     - high enables the tail, low stops the oscillator
+   * - iref
+     - input
+     - 100 uA reference current into the pin
+   * - b2, b1, b0
+     - input
+     - bank code, b2 the most significant, a set bit lowers the frequency
+   * - vtune
+     - input
+     - 0 V to vdd, a higher voltage raises the frequency
+   * - outp, outn
+     - output
+     - clocks for the divider inputs, each rated for one sky130_fd_sc_hd__dfxtp_1 clock pin
+       plus 10 fF
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Frequency (GHz)
+     - code 011, vtune = vdd/2
+     - 2.448
+     - 2.509
+     - 2.458
+     - 2.36 to 2.52 at typical
+   * - Lowest frequency (GHz)
+     - every code and vtune end
+     - 2.256
+     - 2.252
+     - 2.290
+     - at most 2.36
+   * - Highest frequency (GHz)
+     - every code and vtune end
+     - 2.592
+     - 2.681
+     - 2.610
+     - at least 2.52
+   * - Smallest overlap of adjacent codes (MHz)
+     - vtune 0 V to vdd
+     - 48.2
+     - 37.2
+     - 59.0
+     - at least 0
+   * - Differential tank swing (Vpp)
+     - code 011, vtune = vdd/2
+     - 2.51
+     - 1.80
+     - 2.29
+     -
+   * - Smallest differential tank swing (Vpp)
+     - every code and vtune end
+     - 2.38
+     - 1.63
+     - 2.20
+     - at least 0.6
+   * - Clock swing (% of vdd)
+     - code 011, vtune = vdd/2
+     - 104.0
+     - 103.1
+     - 101.6
+     - at least 90
+   * - Clock duty cycle (%)
+     - code 011, vtune = vdd/2, worse output
+     - 51.3
+     - 48.5
+     - 50.3
+     -
+   * - Start-up time (ns)
+     - en edge to 90% swing from a 1 mV imbalance, worse of codes 000 and 111
+     - 13.4
+     - 23.8
+     - 12.8
+     - at most 50
+   * - Total current (mA)
+     - vdd and iref, buffers included, worst code
+     - 0.88
+     - 0.48
+     - 1.06
+     - at most 4 at typical
+   * - Loop gain
+     - code 111, vtune = 0, 40 mismatch samples
+     -
+     - 2.42 to 2.76
+     -
+     - at least 2
+   * - Tail headroom (mV)
+     - mean tail node above the tail's knee, code 011
+     - 436
+     - 256
+     - 727
+     -
+
+Phase noise and the agreement of the behavioural model are not measured yet, because the
+model is not written. The crossing runs of the passive corners against the transistor corners
+have not been run.
+
+Figures
+-------
+
+.. image:: plots/tuning_bands.png
+
+Each bar is one bank code from vtune = 0 V (bottom) to vdd (top). The grey band is the
+required 2.36 GHz to 2.52 GHz.
+
+.. image:: plots/function_typical.png
+
+.. image:: plots/startup.png
+
+The three figures are redrawn by ``make plots RUN="..."`` from a sign-off run folder, and each
+prints the run that made it.
+
+Use
+---
+
+- Drive b2, b1 and b0 with full-swing logic. A bit change moves the frequency by one bank step
+  of about 15 fF differential, 40 MHz to 60 MHz near the band centre.
+- vtune should be held inside 0 V to vdd. The varactor gain is highest near vdd/2.
+- Each output is sized for one flip-flop clock pin and a short wire. A larger load slows the
+  edges and moves the duty cycle.
+- With en low the reference path opens, the tail stops and the buffers' outputs settle near
+  their trip point, so the divider should be held in reset while en is low.

@@ -1,0 +1,107 @@
+# 2.4 GHz LC VCO on SKY130
+
+This is a voltage-controlled oscillator macro for the 2.4 GHz radio link of a wireless sensor chip,
+built on the SKY130 process. A complementary cross-coupled pair drives a tank of two coils with a
+patterned ground shield, a 3-bit MIM capacitor bank for coarse tuning and two NMOS varactors for
+fine tuning. An inverter buffer on each tank node drives one divider input. The band must cover
+2.36 GHz to 2.52 GHz at every corner, before trim, from less than 4 mA.
+
+The coils have no model in the kit, so each is a distributed ladder of 10 sections written by a
+Python generator. The circuit is simulated as schematics with junction areas and estimated wire
+loads. The core has not been drawn yet.
+
+```
+                        vdd
+                         |
+               +---------+---------+
+   tankp ------+     vco_pair      +------ tankn
+     |         |  pfet and nfet    |         |
+     |         |  cross-coupled    |         |
+     |         +---------+---------+         |
+     |                   | ntail             |
+     |         +---------+---------+         |
+     |    en --+     vco_tail      +-- iref  |
+     |         +---------+---------+         |
+     |                  vss                  |
+     +--- coil A ---- centre ---- coil B ----+   vco_tank (ladder model)
+     +--- vco_bank (b2 b1 b0) ---------------+
+     +--- vco_varactor (vtune) --------------+
+     +--- vco_buffer --> outp   outn <-- vco_buffer ---+
+```
+
+## Results
+
+All figures are from the schematic, from `signoff run signoff/vco.toml` on commit 5598b92
+(the commit that made the buffer an AC-coupled inverter pair). The cells and benches have not
+changed since. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R
+and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+
+| Figure | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Frequency at code 011, vtune = vdd/2 (GHz) | 2.36 to 2.52 at typical | 2.448 | 2.509 | 2.458 |
+| Divider clock swing (% of vdd) | at least 90 | 104.0 | 103.1 | 101.6 |
+| Divider clock duty cycle (%) | | 51.3 | 48.5 | 50.3 |
+| Lowest frequency over codes and vtune (GHz) | at most 2.36 | 2.256 | 2.252 | 2.290 |
+| Highest frequency over codes and vtune (GHz) | at least 2.52 | 2.592 | 2.681 | 2.610 |
+| Smallest overlap of adjacent codes (MHz) | at least 0 | 48.2 | 37.2 | 59.0 |
+| Smallest differential tank swing (Vpp) | at least 0.6 | 2.38 | 1.63 | 2.20 |
+| Start-up to 90% swing from 1 mV (ns) | at most 50 | 13.4 | 23.8 | 12.8 |
+| Total current, worst code (mA) | at most 4 at typical | 0.88 | 0.48 | 1.06 |
+| Loop gain at code 111, vtune = 0, 40 mismatch samples | at least 2 | | 2.42 to 2.76 | |
+| Off bank unit switch node beyond the rails (mV) | at most 100 at fast_hot | | | -80 |
+
+The model's agreement with the transistors and the phase-noise estimate are not measured yet,
+because the behavioural model is not written. signoff/pending lists every open item.
+
+## Getting started
+
+Run the whole circuit at typical, which prints the frequency (f_mid_ghz), the differential tank
+swing (tank_swing_vpp) and the total current (total_ma):
+
+    make typical
+
+Run the tests:
+
+    make test
+
+`signoff run signoff/vco.toml` runs every bench at every corner, the planted faults and the
+lock check. It takes about four minutes on two cores. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V |
+| vss | supply | ground |
+| en | input | high enables the tail current, low stops the oscillator |
+| iref | input | 100 uA reference current, sourced into the pin |
+| b2, b1, b0 | input | bank code, b2 the most significant. A set bit adds capacitance and lowers the frequency |
+| vtune | input | varactor control from 0 V to vdd. A higher voltage raises the frequency |
+| outp, outn | output | rail-to-rail clocks, each for one divider input |
+
+## Repository
+
+| Folder | Content |
+|---|---|
+| cells | one SPICE subcircuit a file, the top cell vco and the generated coil ladder vco_tank |
+| benches | ngspice decks, the fixture that loads and drives the top cell |
+| lcvco | ladder generator, gm/ID sweep and lookup, measurements read from the benches' waveforms |
+| tables | gm/ID tables of the devices at the three corners, written by `make gmid` |
+| signoff | the sign-off configuration, the locked limits and the open items |
+| tests | pytest tests and the planted faults |
+| doc | design notes, the review table and the datasheet |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every bench and the gm/ID sweep |
+| sky130A under $PDK_ROOT | device models (sky130_fd_pr) and the divider flip-flop (sky130_fd_sc_hd) |
+| Python 3.11 with numpy and pytest | ladder generator, measurements, tests |
+| GNU make, patch, git | build targets, planted faults |
+| signoff | the project's sign-off; only SIGNOFF PASS is signed off |
+| matplotlib | only for `make plots`, which redraws the PNG figures in doc/ |
+
+.ci/run installs the Debian and Python packages that it uses and runs `make test` and then
+`signoff run` on every configuration in signoff/.
