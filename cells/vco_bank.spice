@@ -4,7 +4,7 @@
 * c0 is the capm top plate and c1 the met3 bottom plate. The bottom plate faces the switch node,
 * so its substrate capacitance is shorted by an on switch and sits behind the MIM in an off unit,
 * and adds neither capacitance nor substrate loss directly to the tank. The kit model carries
-* no bottom-plate capacitance, so the choice does not show in simulation.
+* no bottom-plate capacitance, so it is estimated at the end of this cell.
 
 * FIXED PAIR
 * 2 x 34 fF at 2.00 fF/um2 on 4.15 um x 4.15 um puts code 011 at vtune = vdd/2 on 2.44 GHz at typical,
@@ -85,4 +85,17 @@ xpull2_p4 sp2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpull2_n4 sn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold2_p4 tankp b2_inv sp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold2_n4 tankn b2_inv sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* BOTTOM-PLATE ESTIMATES
+* The kit's MIM model has no met3 to substrate capacitance. A 4 x 4 um capm on met3 with 0.14 um of
+* enclosure, at 12.37 aF/um2 and 40.99 aF/um of edge (the kit's Magic extraction rules), gives 0.93 fF a
+* plate. They stand in until the bank is drawn and extracted.
+cplate_fixed_a tankn vss 0.93f
+cplate_fixed_b tankp vss 0.93f
+cplate_sp0 sp0 vss 0.93f
+cplate_sn0 sn0 vss 0.93f
+cplate_sp1 sp1 vss 1.86f
+cplate_sn1 sn1 vss 1.86f
+cplate_sp2 sp2 vss 3.72f
+cplate_sn2 sn2 vss 3.72f
 .ends vco_bank

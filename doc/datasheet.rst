@@ -10,6 +10,31 @@ Every figure here is from the schematic with estimated wire loads, from ``signof
 signoff/vco.toml`` on commit 5598b92. The core is not drawn yet, so no figure is from an
 extracted layout.
 
+Changes from the Hajimiri and Lee oscillator
+--------------------------------------------
+
+The core is the complementary cross-coupled oscillator of "Design Issues in CMOS Differential
+LC Oscillators" (A. Hajimiri and T. H. Lee). Both pairs commutate the tank current, so the
+differential swing for a given current is twice that of a single pair. We do not hold the
+paper itself, only the figures its abstract reports (a 1.8 GHz oscillator with spiral
+inductors, -121 dBc/Hz at 600 kHz and 6 mW), so the comparison below is with the topology and
+those figures.
+
+- The band is 2.36 GHz to 2.52 GHz at every corner before trim, so coarse tuning is a 3-bit
+  MIM bank and fine tuning an inversion-mode NMOS varactor on a pin.
+- The supply falls to 1.62 V at -40 C on SKY130 devices, where the thresholds of pfet_01v8
+  and nfet_01v8_lvt take most of the supply. The NMOS pair is therefore low-threshold and in
+  moderate inversion, and the tail mirror sits at the bottom with a short, wide device.
+  The tank's common mode then sits near vdd - VSG of the pfet, which puts the varactor's
+  inversion edge inside 0 V to vdd.
+- The tail current is set near the edge between the current-limited and the voltage-limited
+  regimes that the paper analyses, and the macro draws 0.88 mA from 1.8 V (1.6 mW) at
+  typical.
+- The coils are patterned-ground-shield spirals, each modelled as a 10-section ladder with
+  the coupling between the two coils.
+- Each tank node drives an AC-coupled, self-biased inverter pair, so the outputs are
+  rail-to-rail clocks for a divider and stop low when en is low.
+
 Operating conditions
 --------------------
 
@@ -175,10 +200,13 @@ prints the run that made it.
 Use
 ---
 
-- Drive b2, b1 and b0 with full-swing logic. A bit change moves the frequency by one bank step
-  of about 15 fF differential, 40 MHz to 60 MHz near the band centre.
+- Drive b2, b1 and b0 with full-swing logic. One code step is about 15 fF differential and
+  moves the frequency by 27 MHz to 52 MHz, depending on the code and the corner.
 - vtune should be held inside 0 V to vdd. The varactor gain is highest near vdd/2.
 - Each output is sized for one flip-flop clock pin and a short wire. A larger load slows the
   edges and moves the duty cycle.
-- With en low the reference path opens, the tail stops and the buffers' outputs settle near
-  their trip point, so the divider should be held in reset while en is low.
+- With en low the reference path opens, the tail stops and both outputs rest at vss. The
+  powerdown bench gives 0.014 uA at typical and 2.1 uA at fast_hot in that state
+  (``signoff sim signoff/vco.toml powerdown --corner CORNER`` on commit 12e8ff5).
+- After en rises the outputs reach full swing together with the tank, within the start-up
+  time above.

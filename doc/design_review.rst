@@ -54,7 +54,9 @@ Findings
      - A plain inverter as the first buffer stage trips well below the tank's common mode,
        which skews the divider clock's duty cycle at typical and fast_hot.
      - serious
-     - The first stage is a scaled replica of one half of the core, tail copy included.
+     - The plan's fix was a replica of one half of the core as the first stage. It was built and
+       failed at slow_cold (see "Changes after the review"). The first stage is now AC coupled
+       and biased at its own trip point, so its threshold no longer depends on the common mode.
      - duty_pct and row function_corners from the function bench at every corner (CI).
    * - R6
      - The model combined every capacitance except the pair's own, so it would read 4% to 5%
@@ -85,3 +87,25 @@ The review quoted the error of L at 2.44 GHz against a 40-section ladder as 15.5
 and 0.95% for N = 1, 2, 5 and 10. Those are the one-port figures, Im(1/Y11) over omega. The
 generator's tests extract L from -1/Y12, as the specification asks, and give 12.3%, 5.8%, 2.1%
 and 0.90% (tests/test_ladder.py). Both fall monotonically with N.
+
+Changes after the review
+------------------------
+
+Three changes to the reviewed plan were made while the first cut was built.
+
+- Buffer. The replica first stage gave 24% clock swing at slow_cold, because its pull-down is
+  limited to one tail finger and standard-threshold inverters barely conduct at their trip
+  point there (see "Divider clock short of the rails at slow_cold" in the design notes). The
+  tank now drives a 40 fF MIM into a self-biased inverter of nfet_01v8_lvt and pfet_01v8_lvt,
+  followed by an output inverter of the same devices. en opens the bias feedback and pulls
+  the first input low, so the buffers draw no current when the tail is off. The nbias port is
+  gone and en is a new buffer port.
+- Bank hold devices. Long always-on nfet devices sat near threshold at the tank common mode,
+  and their channel capacitance took most of a bank step. They are short devices now, gated
+  by the inverted bit from a small inverter for each bit, so they are off in an on unit.
+- Pair and tail sizes. The pair is 150 um of pfet_01v8 and 25 um of nfet_01v8_lvt a side and
+  the tail 18 fingers on 4, because of the loop gain at slow_cold (see "Loop gain below 2 at
+  slow_cold" in the design notes). The fixed MIM pair absorbs the pair's larger capacitance.
+
+These changes were given to a reviewer who had no part in them, with the specification and the
+plan. The findings are in the table below.
