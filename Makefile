@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SECTIONS := 10
 
-.PHONY: all tank tank-check gmid test typical signoff plots clean
+.PHONY: all tank tank-check gmid test typical crossings signoff plots clean
 
 all: tank-check test
 
@@ -25,6 +25,11 @@ test:
 # WHOLE CIRCUIT AT TYPICAL
 typical:
 	signoff sim signoff/vco.toml function --corner typical
+
+# Low MIM capacitance with slow devices sets the lowest frequency, high with fast the highest.
+crossings:
+	signoff sim benches/crossings.toml tuning --corner slow_cold_caplow
+	signoff sim benches/crossings.toml tuning --corner fast_hot_caphigh
 
 signoff: tank-check
 	signoff run signoff/vco.toml

@@ -1,9 +1,15 @@
 .subckt vco_tail ntail nbias en iref vss
 
-* ENABLE SWITCH
+* ENABLE SWITCH, 4 FINGERS
 * Sits in the reference's drain path, so the mirror sees no switch resistance. With en low the
 * reference diode discharges nbias by itself and the tail stops.
-xen iref en nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its source rides on nbias (0.68 V at slow_cold), so it has only 0.94 V of VGS there. A 4 um nfet_01v8
+* (VTH 0.79 V) passed 50 uA and pushed the bench source into triode. nfet_01v8_lvt has VTH 0.68 V at
+* slow_cold (tables/gmid_nfet_01v8_lvt_slow_cold.csv), and 16 um carries the full 100 uA in triode.
+xen1 iref en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xen2 iref en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xen3 iref en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xen4 iref en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REFERENCE, 4 FINGERS
 * nfet_01v8 L = 0.5 at 1.25 uA/um: gm/ID 18.5, VGS 0.66 V and vdsat 78 mV typical
