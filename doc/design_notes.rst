@@ -80,3 +80,21 @@ Buffers drawing current with en low
   (``signoff sim signoff/vco.toml powerdown --corner CORNER``). In the function bench the clocks reach full swing as soon
   as the tank does (about 20 ns after en at slow_cold), so the bias of the first inverter
   does not hold them back.
+
+Reference starved at slow_cold
+------------------------------
+
+- Seen: a review run of the reference pin at slow_cold found that the macro took only 50 uA
+  of its 100 uA reference, and that the bench's pfet source sat in triode with the pin at
+  1.48 V of 1.62 V. The tail ran at about half its design current, and the swing at slow_cold
+  was still settling at 40 ns because nbias charged slowly.
+- Cause: the enable switch sits in the reference's drain path with its source on nbias
+  (0.68 V at slow_cold), so a 4 um nfet_01v8 (VTH 0.79 V there) had 0.94 V of VGS and was
+  barely on. The 18-finger tail had been sized at slow_cold without looking at the pin.
+- Fix: four 4 um nfet_01v8_lvt fingers (VTH 0.68 V at slow_cold). The pin now sits at 0.76 V
+  at slow_cold, 0.67 V at typical and 0.62 V at fast_hot with 96 uA to 99 uA flowing 29 ns
+  after en. At slow_cold the function bench now gives 2.61 Vpp and 0.74 mA (from 1.81 Vpp and
+  0.46 mA), and the swing at code 111, vtune = 0 is the same at 40 ns and at 150 ns.
+  The pin voltages and the settling come from a deck on the fixture that was not committed,
+  and the function figures from ``signoff sim signoff/vco.toml function --corner slow_cold``
+  on commit 4eb76d9.

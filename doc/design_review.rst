@@ -48,8 +48,9 @@ Findings
      - serious
      - Low-threshold varactor with a span of at least 1.6 bank steps at slow_cold.
      - Row tuning_overlap at every corner (CI). The varactor block bench (``varactor``) prints
-       span_ff, and the bank block bench (``bank_cap``) prints step_ff. The crossing run of
-       passives against transistors is not run yet.
+       span_ff, and the bank block bench (``bank_cap``) prints step_ff. ``make crossings`` runs
+       the tuning bench with slow devices and low MIM capacitance, and with fast devices and
+       high MIM capacitance (see C2 below). It is not part of CI.
    * - R5
      - A plain inverter as the first buffer stage trips well below the tank's common mode,
        which skews the divider clock's duty cycle at typical and fast_hot.
@@ -109,3 +110,55 @@ Three changes to the reviewed plan were made while the first cut was built.
 
 These changes were given to a reviewer who had no part in them, with the specification and the
 plan. The findings are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At slow_cold the enable switch, with its source on nbias, had 0.94 V of VGS against a
+       0.79 V threshold. The macro took 50 uA of its 100 uA reference and the tail ran at half
+       its design current.
+     - serious
+     - The switch is four 4 um nfet_01v8_lvt fingers. See "Reference starved at slow_cold" in
+       the design notes.
+     - Rows loop_gain, swing and startup at slow_cold (CI). No bench prints the reference
+       current or the pin voltage yet.
+   * - C2
+     - With slow devices and low MIM capacitance, code 111 at vtune = 0 ran at 2.392 GHz,
+       above the 2.36 GHz edge. With fast devices and high MIM capacitance the top of the band
+       had 21 MHz of margin.
+     - serious
+     - The C1 fix raised the swing at slow_cold, which added varactor and pair capacitance.
+       On commit 4eb76d9 ``make crossings`` gives 2.350 GHz to 2.648 GHz with 50 MHz of
+       overlap for the first case and 2.175 GHz to 2.531 GHz with 41 MHz for the second. Both
+       edges now have about 10 MHz of margin, which the drawn bank must keep.
+     - ``make crossings``, run by hand and not in CI.
+   * - C3
+     - At slow_cold the swing read in the last 20 cycles of a 40 ns run was 14% above the
+       settled swing, because the tail node was still rising.
+     - minor
+     - The slow rise came from the starved reference of C1. After the C1 fix the swing at code
+       111, vtune = 0 is the same at 40 ns and at 150 ns.
+     - A 150 ns run on the fixture at slow_cold, on the cells of commit 4eb76d9, not committed.
+   * - C4
+     - The first buffer stage is self-biased, so its start-up must be shown, and no bench
+       printed it. The reviewer's run showed the bias settled within 50 ns of en at slow_cold.
+     - minor
+     - None in the circuit. A block bench (``bufferstart``) now runs one buffer from its
+       clamped state at the en edge with its input held still, and prints the time until its
+       input is within 10 mV of its output.
+     - Project row buffer_start, at most 50 ns at every corner (CI).
+
+The reviewer also checked and found sound the off bank units' switch nodes in the whole
+circuit at every corner (inside the rails), b2 toggled while oscillating, en toggled high,
+low and high again, the buffer's gate node range, and the loop gain at five more crossings of
+process, supply and temperature. It did not check b0 and b1 toggles, vtune steps, a vdd ramp at
+power-up or the buffer's duty cycle under mismatch. After en falls the supply current decays
+over tens of nanoseconds, because nbias discharges only through the reference diode. No
+requirement bounds this.

@@ -233,6 +233,30 @@ def startup_time(time, diff, t_enable, final_swing, fraction=0.9):
     return float(crossing - t_enable)
 
 
+def settling_time(time, error, t_start, tolerance):
+    """Delay from t_start until |error| last leaves the tolerance band and stays inside it."""
+    time, error = _samples(time, error)
+    if not tolerance > 0:
+        raise MeasurementError(f"tolerance must be above zero, got {tolerance}")
+    after = time >= t_start
+    time, error = time[after], error[after]
+    if time.size < 2:
+        raise MeasurementError(f"the record ends before {t_start:.6g} s")
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if not outside.size:
+        return 0.0
+    index = outside[-1]
+    if index == time.size - 1:
+        raise MeasurementError(
+            f"still {error[-1]:.3g} V from the target at the end of the record, tolerance {tolerance:.3g} V")
+
+    # linear crossing of the band edge between the last sample outside and the next one
+    outer, inner = np.abs(error[index:index + 2])
+    fraction = (outer - tolerance) / (outer - inner)
+    crossing = time[index] + fraction * (time[index + 1] - time[index])
+    return float(crossing - t_start)
+
+
 def first_peak(time, diff, t_start, t_stop, floor=0.0):
     """First local extremum of diff inside a window whose magnitude is above floor."""
     time, diff = _samples(time, diff)
@@ -437,7 +461,18 @@ def loopgain_figures(folder):
     return {"loop_gain": result.gain, "f_zero_ghz": result.frequency / 1e9}
 
 
+BIAS_TOLERANCE = 0.01  # V, first buffer input against its output
+
+
+def bufferstart_figures(folder):
+    waves = read_wrdata(folder / "bufferstart.dat", required=("xbuffer.gate", "xbuffer.mid"))
+    error = waves["xbuffer.gate"] - waves["xbuffer.mid"]
+    delay = settling_time(waves["time"], error, T_ENABLE, BIAS_TOLERANCE)
+    return {"bias_settle_ns": 1e9 * delay}
+
+
 BENCHES = {
+    "bufferstart": bufferstart_figures,
     "function": function_figures,
     "pair": pair_figures,
     "loopgain": loopgain_figures,

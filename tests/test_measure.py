@@ -19,6 +19,7 @@ from lcvco.measure import (
     mean_over,
     oscillation,
     read_wrdata,
+    settling_time,
     startup_time,
 )
 
@@ -496,5 +497,54 @@ def test_loopgain_figures(tmp_path, active_conductance, expected):
 def test_loopgain_rejects_a_real_record(tmp_path):
     loopgain_record(tmp_path, -1.2e-3, complex_vdiff=False)
     result = run_measure("loopgain", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# BUFFER BIAS SETTLING
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_an_exponential(sign):
+    time = uneven_time(100e-9)
+    error = np.where(time > T_ENABLE, sign * 1.6 * np.exp(-(time - T_ENABLE) / 5e-9), sign * 1.6)
+    assert settling_time(time, error, T_ENABLE, 0.01) == pytest.approx(5e-9 * math.log(160), rel=2e-3)
+
+
+def test_settling_time_takes_the_last_exit():
+    time = np.linspace(0, 100e-9, 100001)
+    error = np.where((time > 30e-9) & (time < 40e-9), 0.05, 0.0)
+    assert settling_time(time, error, 0.0, 0.01) == pytest.approx(40e-9, abs=2e-12)
+    assert settling_time(time, np.zeros_like(time), 0.0, 0.01) == 0.0
+
+
+def test_settling_time_rejects_an_unsettled_record():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(MeasurementError, match="end of the record"):
+        settling_time(time, np.full_like(time, 0.02), 0.0, 0.01)
+    with pytest.raises(MeasurementError, match="tolerance"):
+        settling_time(time, np.zeros_like(time), 0.0, 0.0)
+
+
+def bufferstart_record(path, tau):
+    time = uneven_time(100e-9)
+    mid = np.full_like(time, 0.8)
+    gate = mid - np.where(time > T_ENABLE, 0.8 * np.exp(-(time - T_ENABLE) / tau), 0.8)
+    write_wrdata(path, {"time": time, "xbuffer.gate": gate, "xbuffer.mid": mid})
+    return tau * math.log(80)
+
+
+def test_bufferstart_figures(tmp_path):
+    expected = bufferstart_record(tmp_path / "bufferstart.dat", 4e-9)
+    figures = figures_of(run_measure("bufferstart", tmp_path))
+    assert figures["bias_settle_ns"] == pytest.approx(1e9 * expected, rel=2e-3)
+
+
+def test_bufferstart_fails_on_a_missing_vector_or_file(tmp_path):
+    write_wrdata(tmp_path / "bufferstart.dat", {"time": np.linspace(0, 1e-9, 11), "xbuffer.gate": np.zeros(11)})
+    result = run_measure("bufferstart", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "xbuffer.mid" in result.stderr
+    result = run_measure("bufferstart", tmp_path / "absent")
     assert result.returncode != 0
     assert result.stdout == ""
