@@ -127,8 +127,8 @@ plan. The findings are in the table below.
      - serious
      - The switch is four 4 um nfet_01v8_lvt fingers. See "Reference starved at slow_cold" in
        the design notes.
-     - Rows loop_gain, swing and startup at slow_cold (CI). No bench prints the reference
-       current or the pin voltage yet.
+     - Rows loop_gain, swing and startup at slow_cold (CI). The function bench prints
+       iref_ua, the reference current that the macro takes, at every corner.
    * - C2
      - With slow devices and low MIM capacitance, code 111 at vtune = 0 ran at 2.392 GHz,
        above the 2.36 GHz edge. With fast devices and high MIM capacitance the top of the band

@@ -397,6 +397,7 @@ def function_figures(folder):
         "tail_headroom_mv": 1e3 * (mean_over(time, waves["xvco.ntail"], *window) - knee_vds),
         "tank_swing_vpp": settled.swing,
         "total_ma": 1e3 * supply_current(time, waves, *window),
+        "iref_ua": 1e6 * mean_over(time, waves[SUPPLY[1]], *window),
     }
 
 

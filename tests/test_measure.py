@@ -284,13 +284,14 @@ def test_function_figures(tmp_path, duty_p, duty_n, expected_duty, small_on_p):
         name, value = line.split(" = ")
         figures[name] = float(value)
     assert set(figures) == {"f_mid_ghz", "clock_swing_pct", "duty_pct", "tail_headroom_mv",
-                            "tank_swing_vpp", "total_ma"}
+                            "tank_swing_vpp", "total_ma", "iref_ua"}
     assert figures["f_mid_ghz"] == pytest.approx(2.4, rel=1e-4)
     assert figures["clock_swing_pct"] == pytest.approx(100 * 1.7 / 1.8, abs=0.01)
     assert figures["duty_pct"] == pytest.approx(expected_duty, abs=0.01)
     assert figures["tail_headroom_mv"] == pytest.approx(110, abs=0.5)
     assert figures["tank_swing_vpp"] == pytest.approx(2.4, rel=1e-3)
     assert figures["total_ma"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["iref_ua"] == pytest.approx(100, rel=1e-6)
 
 
 @pytest.mark.parametrize("damage, message", [
