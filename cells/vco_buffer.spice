@@ -11,7 +11,7 @@ xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * COUPLING
 * The first inverter is AC coupled and biased at its own trip point, so the duty cycle does not follow the
 * tank common mode (0.96 V to 1.45 V over the corners). 40 fF is six times the inverter's input, which keeps
-* 85% of the tank swing and about 6.5 fF on the tank node (buffer bench cin_ff).
+* 85% of the tank swing and about 7.5 fF on the tank node (buffer bench cin_ff).
 xcc in gate sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 * met3 bottom plate on the gate side, estimated as in vco_bank (4.58 um square of met3)
 cplate gate vss 1.0f

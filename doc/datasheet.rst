@@ -7,7 +7,7 @@ tuning is a pair of inversion-mode NMOS varactors on vtune. Each tank node drive
 input through an AC-coupled inverter pair, so the outputs are rail-to-rail clocks.
 
 Every figure here is from the schematic with estimated wire loads, from ``signoff run
-signoff/vco.toml`` on commit 5598b92. The core is not drawn yet, so no figure is from an
+signoff/vco.toml`` on commit 82f87ab. The core is not drawn yet, so no figure is from an
 extracted layout.
 
 Changes from the Hajimiri and Lee oscillator
@@ -28,7 +28,7 @@ those figures.
   The tank's common mode then sits near vdd - VSG of the pfet, which puts the varactor's
   inversion edge inside 0 V to vdd.
 - The tail current is set near the edge between the current-limited and the voltage-limited
-  regimes that the paper analyses, and the macro draws 0.88 mA from 1.8 V (1.6 mW) at
+  regimes that the paper analyses, and the macro draws 0.87 mA from 1.8 V (1.6 mW) at
   typical.
 - The coils are patterned-ground-shield spirals, each modelled as a 10-section ladder with
   the coupling between the two coils.
@@ -107,76 +107,98 @@ Electrical characteristics
      - Limit
    * - Frequency (GHz)
      - code 011, vtune = vdd/2
-     - 2.448
-     - 2.509
-     - 2.458
+     - 2.442
+     - 2.437
+     - 2.452
      - 2.36 to 2.52 at typical
    * - Lowest frequency (GHz)
      - every code and vtune end
-     - 2.256
-     - 2.252
-     - 2.290
+     - 2.254
+     - 2.231
+     - 2.288
      - at most 2.36
    * - Highest frequency (GHz)
      - every code and vtune end
-     - 2.592
-     - 2.681
-     - 2.610
+     - 2.581
+     - 2.577
+     - 2.599
      - at least 2.52
    * - Smallest overlap of adjacent codes (MHz)
      - vtune 0 V to vdd
-     - 48.2
-     - 37.2
-     - 59.0
+     - 48.7
+     - 34.5
+     - 59.6
      - at least 0
    * - Differential tank swing (Vpp)
      - code 011, vtune = vdd/2
      - 2.51
-     - 1.80
+     - 2.61
      - 2.29
      -
    * - Smallest differential tank swing (Vpp)
      - every code and vtune end
-     - 2.38
-     - 1.63
+     - 2.39
+     - 2.43
      - 2.20
      - at least 0.6
    * - Clock swing (% of vdd)
      - code 011, vtune = vdd/2
-     - 104.0
-     - 103.1
-     - 101.6
+     - 103.8
+     - 106.3
+     - 101.3
      - at least 90
    * - Clock duty cycle (%)
      - code 011, vtune = vdd/2, worse output
-     - 51.3
-     - 48.5
-     - 50.3
+     - 50.9
+     - 51.9
+     - 50.0
      -
    * - Start-up time (ns)
      - en edge to 90% swing from a 1 mV imbalance, worse of codes 000 and 111
-     - 13.4
-     - 23.8
-     - 12.8
+     - 12.7
+     - 16.4
+     - 11.9
+     - at most 50
+   * - Buffer bias settling (ns)
+     - en edge until the first stage's input is within 10 mV of its output
+     - 6.5
+     - 21.5
+     - 3.9
      - at most 50
    * - Total current (mA)
      - vdd and iref, buffers included, worst code
-     - 0.88
-     - 0.48
+     - 0.87
+     - 0.75
      - 1.06
      - at most 4 at typical
+   * - Reference current taken (uA)
+     - code 011, vtune = vdd/2
+     - 98.8
+     - 97.9
+     - 99.5
+     -
    * - Loop gain
      - code 111, vtune = 0, 40 mismatch samples
      -
-     - 2.42 to 2.76
+     - 3.07 to 3.33
      -
      - at least 2
    * - Tail headroom (mV)
      - mean tail node above the tail's knee, code 011
-     - 436
-     - 256
+     - 435
+     - 172
      - 727
      -
+   * - Supply current with en low (uA)
+     - operating point, powerdown bench
+     - 0.014
+     - 0.0001
+     - 2.1
+     -
+
+The supply current with en low comes from ``signoff sim signoff/vco.toml powerdown --corner
+CORNER`` on the same commit. The input capacitance of one buffer is 7.5 fF at typical and
+2.44 GHz (``buffer`` block bench, cin_ff).
 
 Phase noise and the agreement of the behavioural model are not measured yet, because the
 model is not written. The crossing runs of the passive corners against the transistor corners
@@ -201,12 +223,12 @@ Use
 ---
 
 - Drive b2, b1 and b0 with full-swing logic. One code step is about 15 fF differential and
-  moves the frequency by 27 MHz to 52 MHz, depending on the code and the corner.
+  moves the frequency by 26 MHz to 45 MHz, depending on the code and the corner.
 - vtune should be held inside 0 V to vdd. The varactor gain is highest near vdd/2.
 - Each output is sized for one flip-flop clock pin and a short wire. A larger load slows the
   edges and moves the duty cycle.
 - With en low the reference path opens, the tail stops and both outputs rest at vss. The
-  powerdown bench gives 0.014 uA at typical and 2.1 uA at fast_hot in that state
-  (``signoff sim signoff/vco.toml powerdown --corner CORNER`` on commit 12e8ff5).
+  supply current in that state is in the table above.
 - After en rises the outputs reach full swing together with the tank, within the start-up
-  time above.
+  time above. The buffers need about 0.3 V of tank amplitude a side for 90% clock swing at
+  slow_cold (review run, not committed), well below the swing the tank reaches.

@@ -58,11 +58,11 @@ Divider clock short of the rails at slow_cold
 - Fix: the replica is gone. The tank drives a 40 fF MIM into a self-biased inverter, held at
   its trip point by a long transmission gate, and a second inverter drives the clock pin.
   Both inverters use nfet_01v8_lvt and pfet_01v8_lvt (VT 0.65 V and 0.60 V at slow_cold),
-  and the first one's pfet width centres the duty cycle. The function bench now gives
-  104.0%, 103.1% and 101.6% at typical, slow_cold and fast_hot, with duty_pct 51.3%, 48.5%
-  and 50.3% (``signoff sim signoff/vco.toml function --corner CORNER``). The buffer no
-  longer needs nbias, so that port is dropped. The figures above were taken before the
-  enable gating of the next note, and the full run after it is in the README.
+  and the first one's pfet width centres the duty cycle. On commit 5598b92 the function
+  bench gave 104.0%, 103.1% and 101.6% at typical, slow_cold and fast_hot, with duty_pct
+  51.3%, 48.5% and 50.3%. Those figures predate the enable gating and the enable-switch fix
+  of the later notes, and the README has the latest run. The buffer no longer needs nbias,
+  so that port is dropped.
 - The poly resistor that biased the earlier AC-coupled stage (res_xhigh_po, which can give a
   false operating point in ngspice) went with it.
 

@@ -158,7 +158,9 @@ plan. The findings are in the table below.
 The reviewer also checked and found sound the off bank units' switch nodes in the whole
 circuit at every corner (inside the rails), b2 toggled while oscillating, en toggled high,
 low and high again, the buffer's gate node range, and the loop gain at five more crossings of
-process, supply and temperature. It did not check b0 and b1 toggles, vtune steps, a vdd ramp at
+process, supply and temperature. It also found that the buffers need about 0.3 V of tank
+amplitude a side for 90% clock swing at slow_cold, so the swing row's 0.6 Vpp floor alone does
+not guarantee a divider clock. The function_corners row holds the clock itself. It did not check b0 and b1 toggles, vtune steps, a vdd ramp at
 power-up or the buffer's duty cycle under mismatch. After en falls the supply current decays
 over tens of nanoseconds, because nbias discharges only through the reference diode. No
 requirement bounds this.

@@ -31,24 +31,24 @@ loads. The core has not been drawn yet.
 
 ## Results
 
-All figures are from the schematic, from `signoff run signoff/vco.toml` on commit 5598b92
-(the commit that made the buffer an AC-coupled inverter pair). The cells and benches have not
-changed since. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R
-and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+All figures are from the schematic, from `signoff run signoff/vco.toml` on commit 82f87ab.
+Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
+fast_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Frequency at code 011, vtune = vdd/2 (GHz) | 2.36 to 2.52 at typical | 2.448 | 2.509 | 2.458 |
-| Divider clock swing (% of vdd) | at least 90 | 104.0 | 103.1 | 101.6 |
-| Divider clock duty cycle (%) | | 51.3 | 48.5 | 50.3 |
-| Lowest frequency over codes and vtune (GHz) | at most 2.36 | 2.256 | 2.252 | 2.290 |
-| Highest frequency over codes and vtune (GHz) | at least 2.52 | 2.592 | 2.681 | 2.610 |
-| Smallest overlap of adjacent codes (MHz) | at least 0 | 48.2 | 37.2 | 59.0 |
-| Smallest differential tank swing (Vpp) | at least 0.6 | 2.38 | 1.63 | 2.20 |
-| Start-up to 90% swing from 1 mV (ns) | at most 50 | 13.4 | 23.8 | 12.8 |
-| Total current, worst code (mA) | at most 4 at typical | 0.88 | 0.48 | 1.06 |
-| Loop gain at code 111, vtune = 0, 40 mismatch samples | at least 2 | | 2.42 to 2.76 | |
-| Off bank unit switch node beyond the rails (mV) | at most 100 at fast_hot | | | -80 |
+| Frequency at code 011, vtune = vdd/2 (GHz) | 2.36 to 2.52 at typical | 2.442 | 2.437 | 2.452 |
+| Divider clock swing (% of vdd) | at least 90 | 103.8 | 106.3 | 101.3 |
+| Divider clock duty cycle (%) | | 50.9 | 51.9 | 50.0 |
+| Lowest frequency over codes and vtune (GHz) | at most 2.36 | 2.254 | 2.231 | 2.288 |
+| Highest frequency over codes and vtune (GHz) | at least 2.52 | 2.581 | 2.577 | 2.599 |
+| Smallest overlap of adjacent codes (MHz) | at least 0 | 48.7 | 34.5 | 59.6 |
+| Smallest differential tank swing (Vpp) | at least 0.6 | 2.39 | 2.43 | 2.20 |
+| Start-up to 90% swing from 1 mV (ns) | at most 50 | 12.7 | 16.4 | 11.9 |
+| Total current, worst code (mA) | at most 4 at typical | 0.87 | 0.75 | 1.06 |
+| Loop gain at code 111, vtune = 0, 40 mismatch samples | at least 2 | | 3.07 to 3.33 | |
+| Buffer bias settling after en (ns) | at most 50 | 6.5 | 21.5 | 3.9 |
+| Off bank unit switch node beyond the rails (mV) | at most 100 at fast_hot | | | -116 |
 
 The model's agreement with the transistors and the phase-noise estimate are not measured yet,
 because the behavioural model is not written. signoff/pending lists every open item.
@@ -65,7 +65,7 @@ Run the tests:
     make test
 
 `signoff run signoff/vco.toml` runs every bench at every corner, the planted faults and the
-lock check. It takes about four minutes on two cores. Only a last line of SIGNOFF PASS is
+lock check. It takes about three minutes on two cores. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Ports
@@ -90,7 +90,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/
 | tables | gm/ID tables of the devices at the three corners, written by `make gmid` |
 | signoff | the sign-off configuration, the locked limits and the open items |
 | tests | pytest tests and the planted faults |
-| doc | design notes, the review table and the datasheet |
+| doc | design notes, the review table, the datasheet and its figures |
 
 ## Tools
 
