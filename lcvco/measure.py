@@ -198,6 +198,13 @@ def mean_over(time, signal, start, end):
     return float(area / (end - start))
 
 
+def _from(time, signal, start):
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError(f"the record ends before {start:.6g} s")
+    return time[after], signal[after]
+
+
 def startup_time(time, diff, t_enable, final_swing, fraction=0.9):
     """Delay from enable until the envelope first reaches fraction of the settled swing.
 
@@ -208,10 +215,7 @@ def startup_time(time, diff, t_enable, final_swing, fraction=0.9):
     _check_fraction(fraction)
     if not final_swing > 0:
         raise MeasurementError(f"final swing must be above zero, got {final_swing}")
-    after = time >= t_enable
-    time, diff = time[after], diff[after]
-    if time.size < 2:
-        raise MeasurementError(f"the record ends before enable at {t_enable:.6g} s")
+    time, diff = _from(time, diff, t_enable)
 
     # half-cycle peaks
     positive = diff > 0
@@ -238,10 +242,7 @@ def settling_time(time, error, t_start, tolerance):
     time, error = _samples(time, error)
     if not tolerance > 0:
         raise MeasurementError(f"tolerance must be above zero, got {tolerance}")
-    after = time >= t_start
-    time, error = time[after], error[after]
-    if time.size < 2:
-        raise MeasurementError(f"the record ends before {t_start:.6g} s")
+    time, error = _from(time, error, t_start)
     outside = np.flatnonzero(np.abs(error) > tolerance)
     if not outside.size:
         return 0.0
