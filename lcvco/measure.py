@@ -370,7 +370,7 @@ CODES = range(8)
 TUNE_ENDS = ("low", "high")         # vtune at 0 and at vdd
 
 
-def _settled(waves):
+def settled_oscillation(waves):
     time = waves["time"]
     return time, oscillation(time, waves[TANK[0]] - waves[TANK[1]])
 
@@ -385,7 +385,7 @@ def function_figures(folder):
     waves = read_wrdata(folder / "function.dat",
                         required=TANK + ("outp", "outn", "xvco.ntail", "vdd") + SUPPLY)
     knee = read_wrdata(folder / "tail.dat", required=("v-sweep", "vknee#branch"))
-    time, settled = _settled(waves)
+    time, settled = settled_oscillation(waves)
     window = (settled.start, settled.end)
     vdd = mean_over(time, waves["vdd"], *window)
     swings = [clock_swing(time, waves[name], *window) for name in ("outp", "outn")]
@@ -406,7 +406,7 @@ def startup_figures(folder):
     imbalances, delays = [], []
     for code in (0, 7):
         waves = read_wrdata(folder / f"startup_{code}.dat", required=TANK)
-        time, settled = _settled(waves)
+        time, settled = settled_oscillation(waves)
         diff = waves[TANK[0]] - waves[TANK[1]]
         kick = first_peak(time, diff, T_ENABLE, settled.start, floor=KICK_TARGET / 10)
         imbalances.append(abs(kick.value))
@@ -419,17 +419,23 @@ def startup_figures(folder):
     return figures
 
 
-def tuning_figures(folder):
+def read_tuning(folder):
+    """Frequency at both vtune ends of every code, with each run's swing and current."""
     bands, swings, currents = [], [], []
     for code in CODES:
         band = []
         for end in TUNE_ENDS:
             waves = read_wrdata(folder / f"tuning_{code}_{end}.dat", required=TANK + SUPPLY)
-            time, settled = _settled(waves)
-            band.append(settled.frequency)
-            swings.append(settled.swing)
-            currents.append(supply_current(time, waves, settled.start, settled.end))
+            time, run = settled_oscillation(waves)
+            band.append(run.frequency)
+            swings.append(run.swing)
+            currents.append(supply_current(time, waves, run.start, run.end))
         bands.append(band)
+    return bands, swings, currents
+
+
+def tuning_figures(folder):
+    bands, swings, currents = read_tuning(folder)
     low, high = band_edges(bands)
     return {
         "f_low_ghz": low / 1e9,

@@ -27,28 +27,17 @@ def corner_folder(run, bench, corner):
 
 def settled_waves(path):
     waves = measure.read_wrdata(path, required=measure.TANK)
-    time, settled = measure._settled(waves)
+    time, settled = measure.settled_oscillation(waves)
     return waves, time, settled
 
 
 # TUNING BANDS
 
-def tuning_bands(folder):
-    bands = []
-    for code in measure.CODES:
-        band = []
-        for end in measure.TUNE_ENDS:
-            _, _, settled = settled_waves(folder / f"tuning_{code}_{end}.dat")
-            band.append(settled.frequency / 1e9)
-        bands.append(band)
-    return bands
-
-
 def plot_bands(run, label, path):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for offset, corner in zip((-0.2, 0, 0.2), CORNERS):
-        bands = tuning_bands(corner_folder(run, "tuning", corner))
-        for code, (low, high) in enumerate(bands):
+        bands, _, _ = measure.read_tuning(corner_folder(run, "tuning", corner))
+        for code, (low, high) in enumerate(np.array(bands) / 1e9):
             axes.plot([code + offset] * 2, [low, high], color=COLOURS[corner], linewidth=4,
                       label=corner if code == 0 else None)
     axes.axhspan(2.36, 2.52, color="0.9", zorder=0, label="required band")
