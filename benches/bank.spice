@@ -24,58 +24,18 @@ rb0 b0drive b0 1k
 xbank tankp tankn b2 b1 b0 vdd 0 vco_bank
 
 .control
+set wr_singlescale
+set wr_vecnames
+save vdd tankp xbank.sp0 xbank.sn0 xbank.sp1 xbank.sn1 xbank.sp2 xbank.sn2
+
 * CODE 000, EVERY UNIT OFF
 tran 2p 40n 20n 2p
-set off_nodes = ( sp0 sn0 sp1 sn1 sp2 sn2 )
-set high = -10
-set low = 10
-foreach node $off_nodes
-  let top = vecmax(v(xbank.$node))
-  let bottom = vecmin(v(xbank.$node))
-  let high_now = (top + $high + abs(top - $high)) / 2
-  let low_now = (bottom + $low - abs(bottom - $low)) / 2
-  set high = "$&high_now"
-  set low = "$&low_now"
-end
-let supply = mean(v(vdd))
-let tank_high_v = vecmax(v(tankp))
-let tank_low_v = vecmin(v(tankp))
-echo "tank_high_v = $&tank_high_v"
-echo "tank_low_v = $&tank_low_v"
-let switch_high_v = $high
-let switch_low_v = $low
-let above = (switch_high_v - supply) * 1e3
-let below = -switch_low_v * 1e3
-let switch_excursion_mv = (above + below + abs(above - below)) / 2
-echo "switch_high_v = $&switch_high_v"
-echo "switch_low_v = $&switch_low_v"
-echo "switch_excursion_mv = $&switch_excursion_mv"
+wrdata bank_000.dat vdd tankp xbank.sp0 xbank.sn0 xbank.sp1 xbank.sn1 xbank.sp2 xbank.sn2
 
 * CODE 010, BIT 1 ON BESIDE OFF UNITS
 alterparam bit1 = 1
 reset
 tran 2p 40n 20n 2p
-set off_nodes = ( sp0 sn0 sp2 sn2 )
-set high = -10
-set low = 10
-foreach node $off_nodes
-  let top = vecmax(v(xbank.$node))
-  let bottom = vecmin(v(xbank.$node))
-  let high_now = (top + $high + abs(top - $high)) / 2
-  let low_now = (bottom + $low - abs(bottom - $low)) / 2
-  set high = "$&high_now"
-  set low = "$&low_now"
-end
-let supply = mean(v(vdd))
-let on_switch_high_v = vecmax(v(xbank.sp1))
-echo "on_switch_high_v = $&on_switch_high_v"
-let switch_high_v = $high
-let switch_low_v = $low
-let above = (switch_high_v - supply) * 1e3
-let below = -switch_low_v * 1e3
-let switch_excursion_mv = (above + below + abs(above - below)) / 2
-echo "switch_high_v = $&switch_high_v"
-echo "switch_low_v = $&switch_low_v"
-echo "switch_excursion_mv = $&switch_excursion_mv"
+wrdata bank_010.dat vdd tankp xbank.sp0 xbank.sn0 xbank.sp1 xbank.sn1 xbank.sp2 xbank.sn2
 .endc
 .end

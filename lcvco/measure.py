@@ -469,6 +469,40 @@ def loopgain_figures(folder):
     return {"loop_gain": result.gain, "f_zero_ghz": result.frequency / 1e9}
 
 
+BANK_RUNS = {"000": (0, 1, 2), "010": (0, 2)}  # run, bits whose units are off
+
+
+def switch_nodes(bit):
+    return (f"xbank.sp{bit}", f"xbank.sn{bit}")
+
+
+def rail_excursion(high, low, supply):
+    """How far a node range passes beyond vdd or below ground, negative while inside."""
+    return max(high - supply, -low)
+
+
+def bank_figures(folder):
+    """Off units' switch nodes against the rails, worst over both runs."""
+    runs = {}
+    for run, off_bits in BANK_RUNS.items():
+        nodes = [name for bit in off_bits for name in switch_nodes(bit)]
+        waves = read_wrdata(folder / f"bank_{run}.dat",
+                            required=("vdd", "tankp") + switch_nodes(1) + tuple(nodes))
+        high = max(np.max(waves[name]) for name in nodes)
+        low = min(np.min(waves[name]) for name in nodes)
+        runs[run] = (waves, high, low, rail_excursion(high, low, np.mean(waves["vdd"])))
+    tank = runs["000"][0]["tankp"]
+    on_units = runs["010"][0]
+    return {
+        "tank_high_v": float(np.max(tank)),
+        "tank_low_v": float(np.min(tank)),
+        "switch_high_v": float(max(high for _, high, _, _ in runs.values())),
+        "switch_low_v": float(min(low for _, _, low, _ in runs.values())),
+        "switch_excursion_mv": 1e3 * float(max(excursion for *_, excursion in runs.values())),
+        "on_switch_high_v": float(max(np.max(on_units[name]) for name in switch_nodes(1))),
+    }
+
+
 BIAS_TOLERANCE = 0.01  # V, first buffer input against its output
 
 
@@ -480,6 +514,7 @@ def bufferstart_figures(folder):
 
 
 BENCHES = {
+    "bank": bank_figures,
     "bufferstart": bufferstart_figures,
     "function": function_figures,
     "pair": pair_figures,

@@ -549,3 +549,62 @@ def test_bufferstart_fails_on_a_missing_vector_or_file(tmp_path):
     result = run_measure("bufferstart", tmp_path / "absent")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# BANK SWITCH NODES
+
+def bank_record(folder, run, peaks, supply=1.8):
+    """Switch nodes as sines between a low and a high level, per node name."""
+    time = np.linspace(0, 20 / F_TANK, 2001)
+    sine = np.sin(2 * math.pi * F_TANK * time)
+    vectors = {"time": time, "vdd": np.full_like(time, supply), "tankp": 1.1 + 0.8 * sine}
+    for bit in range(3):
+        for side in ("sp", "sn"):
+            low, high = peaks.get(f"{side}{bit}", (0.4, 1.6))
+            vectors[f"xbank.{side}{bit}"] = (low + high) / 2 + (high - low) / 2 * sine
+    write_wrdata(folder / f"bank_{run}.dat", vectors)
+
+
+def test_bank_figures_inside_the_rails(tmp_path):
+    bank_record(tmp_path, "000", {"sn2": (0.3, 1.6)})
+    bank_record(tmp_path, "010", {})
+    figures = figures_of(run_measure("bank", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(-200, abs=0.5)
+    assert figures["switch_low_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["tank_high_v"] == pytest.approx(1.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("worse", ["000", "010"])
+def test_bank_takes_the_worse_run(tmp_path, worse):
+    bank_record(tmp_path, "000", {"sp0": (0.4, 1.95)} if worse == "000" else {"sp2": (-0.05, 1.6)})
+    bank_record(tmp_path, "010", {"sn0": (0.4, 1.95)} if worse == "010" else {"sp2": (-0.05, 1.6)})
+    figures = figures_of(run_measure("bank", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(150, abs=0.5)
+
+
+def test_bank_leaves_out_the_on_unit(tmp_path):
+    bank_record(tmp_path, "000", {})
+    bank_record(tmp_path, "010", {"sp1": (-0.3, 2.5)})
+    figures = figures_of(run_measure("bank", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(-200, abs=0.5)
+    assert figures["on_switch_high_v"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_bank_fails_on_a_missing_run_or_node(tmp_path):
+    bank_record(tmp_path, "000", {})
+    result = run_measure("bank", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "bank_010.dat" in result.stderr
+    text = (tmp_path / "bank_000.dat").read_text().replace("xbank.sn2", "xbank.sx2")
+    (tmp_path / "bank_000.dat").write_text(text)
+    bank_record(tmp_path, "010", {})
+    result = run_measure("bank", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "xbank.sn2" in result.stderr
+
+
+def test_bank_counts_a_node_below_ground(tmp_path):
+    bank_record(tmp_path, "000", {"sn1": (-0.12, 1.6)})
+    bank_record(tmp_path, "010", {})
+    figures = figures_of(run_measure("bank", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(120, abs=0.5)
