@@ -39,54 +39,10 @@ xff_c clkc 0 0 0 vff vff qc sky130_fd_sc_hd__dfxtp_1
 cwire_c clkc 0 10f
 
 .control
-set fdrive = 2.44e9
+set wr_singlescale
+set wr_vecnames
+save tankp tankn clkp clkn vbuf vbuf#branch sin vsin#branch
 tran 2p 50n 0 2p
-
-* WINDOW OF 20 TANK CYCLES
-meas tran t1 when v(tankp)=v(tankn) rise=75
-meas tran t2 when v(tankp)=v(tankn) rise=95
-let f_ghz = 20/(t2 - t1)/1e9
-let vsup = v(vbuf)[0]
-let vth = vsup/2
-
-* SWING AND DUTY
-meas tran pmax max v(clkp) from=$&t1 to=$&t2
-meas tran pmin min v(clkp) from=$&t1 to=$&t2
-meas tran nmax max v(clkn) from=$&t1 to=$&t2
-meas tran nmin min v(clkn) from=$&t1 to=$&t2
-let swing_p = (pmax - pmin)/vsup*100
-let swing_n = (nmax - nmin)/vsup*100
-let clock_swing_pct = swing_p
-if swing_n < swing_p
-  let clock_swing_pct = swing_n
-end
-let highp = v(clkp) gt vth
-let highn = v(clkn) gt vth
-meas tran dutyp avg highp from=$&t1 to=$&t2
-meas tran dutyn avg highn from=$&t1 to=$&t2
-let duty_pct = dutyp*100
-let duty_n_pct = dutyn*100
-
-* BUFFER CURRENT
-meas tran ibuf avg i(vbuf) from=$&t1 to=$&t2
-let ibuf_ma = -ibuf*1000
-
-* INPUT CAPACITANCE
-let w = 2*pi*$fdrive
-let tstart = 10n
-let tstop = 10n + 20/$fdrive
-let amp = v(ampref)[0]
-let iq = -i(vsin)*cos(w*time)
-meas tran qin integ iq from=$&tstart to=$&tstop
-let cin_ff = 2*qin/(tstop - tstart)/(w*amp)*1e15
-let cin_diff_ff = cin_ff/2
-
-echo "f_ghz = $&f_ghz"
-echo "clock_swing_pct = $&clock_swing_pct"
-echo "duty_pct = $&duty_pct"
-echo "duty_n_pct = $&duty_n_pct"
-echo "ibuf_ma = $&ibuf_ma"
-echo "cin_ff = $&cin_ff"
-echo "cin_diff_ff = $&cin_diff_ff"
+wrdata buffer.dat tankp tankn clkp clkn vbuf vbuf#branch sin vsin#branch
 .endc
 .end

@@ -503,6 +503,36 @@ def bank_figures(folder):
     }
 
 
+BUFFER_DRIVE = 2.44e9  # Hz, the sine on the input capacitance copy
+BUFFER_DRIVE_START = 10e-9  # s, after the copy's bias has settled
+BUFFER_DRIVE_CYCLES = 20
+
+
+def buffer_figures(folder):
+    waves = read_wrdata(folder / "buffer.dat",
+                        required=("tankp", "tankn", "clkp", "clkn", "vbuf", "vbuf#branch", "sin", "vsin#branch"))
+    time = waves["time"]
+    tank = oscillation(time, waves["tankp"] - waves["tankn"])
+    window = (tank.start, tank.end)
+    vdd = mean_over(time, waves["vbuf"], *window)
+    swings = [clock_swing(time, waves[name], *window) for name in ("clkp", "clkn")]
+
+    # The source's branch current flows into its positive node, so the buffer takes its negative.
+    end = BUFFER_DRIVE_START + BUFFER_DRIVE_CYCLES / BUFFER_DRIVE
+    admittance = fundamental_admittance(time, waves["sin"], -waves["vsin#branch"],
+                                        BUFFER_DRIVE_START, end, BUFFER_DRIVE)
+    cin = admittance.imag / (2 * math.pi * BUFFER_DRIVE)
+    return {
+        "f_ghz": tank.frequency / 1e9,
+        "clock_swing_pct": 100 * min(swings) / vdd,
+        "duty_pct": duty(time, waves["clkp"], vdd / 2, *window),
+        "duty_n_pct": duty(time, waves["clkn"], vdd / 2, *window),
+        "ibuf_ma": -1e3 * mean_over(time, waves["vbuf#branch"], *window),
+        "cin_ff": 1e15 * cin,
+        "cin_diff_ff": 1e15 * cin / 2,
+    }
+
+
 BIAS_TOLERANCE = 0.01  # V, first buffer input against its output
 
 
@@ -515,6 +545,7 @@ def bufferstart_figures(folder):
 
 BENCHES = {
     "bank": bank_figures,
+    "buffer": buffer_figures,
     "bufferstart": bufferstart_figures,
     "function": function_figures,
     "pair": pair_figures,

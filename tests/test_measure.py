@@ -608,3 +608,45 @@ def test_bank_counts_a_node_below_ground(tmp_path):
     bank_record(tmp_path, "010", {})
     figures = figures_of(run_measure("bank", tmp_path))
     assert figures["switch_excursion_mv"] == pytest.approx(120, abs=0.5)
+
+
+# BUFFER BLOCK BENCH
+
+def buffer_record(folder, small_on_p, cin=7e-15):
+    time = uneven_time(50e-9, shortest=2e-12, longest=6e-12)
+    sine = np.sin(2 * math.pi * F_TANK * time)
+    full, small = (0.0, 1.8), (0.1, 1.7)
+    drive = 2 * math.pi * 2.44e9
+    write_wrdata(folder / "buffer.dat", {
+        "time": time,
+        "tankp": 1.0 + 0.6 * sine,
+        "tankn": 1.0 - 0.6 * sine,
+        "clkp": clock(time, F_TANK, 45, *(small if small_on_p else full)),
+        "clkn": clock(time, F_TANK, 55, *(full if small_on_p else small), delay=0.2e-9),
+        "vbuf": np.full_like(time, 1.8),
+        "vbuf#branch": np.full_like(time, -0.3e-3),
+        "sin": 1.1 + 0.5 * np.sin(drive * time),
+        "vsin#branch": -cin * 0.5 * drive * np.cos(drive * time),
+    })
+
+
+@pytest.mark.parametrize("small_on_p", [True, False])
+def test_buffer_figures(tmp_path, small_on_p):
+    buffer_record(tmp_path, small_on_p)
+    figures = figures_of(run_measure("buffer", tmp_path))
+    assert figures["f_ghz"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["clock_swing_pct"] == pytest.approx(100 * 1.6 / 1.8, abs=0.01)
+    assert figures["duty_pct"] == pytest.approx(45, abs=0.05)
+    assert figures["duty_n_pct"] == pytest.approx(55, abs=0.05)
+    assert figures["ibuf_ma"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["cin_ff"] == pytest.approx(7, rel=2e-3)
+    assert figures["cin_diff_ff"] == pytest.approx(3.5, rel=2e-3)
+
+
+def test_buffer_fails_on_a_missing_vector(tmp_path):
+    buffer_record(tmp_path, True)
+    text = (tmp_path / "buffer.dat").read_text().replace("vsin#branch", "vsinbranch")
+    (tmp_path / "buffer.dat").write_text(text)
+    result = run_measure("buffer", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "vsin#branch" in result.stderr
