@@ -31,52 +31,15 @@ rtv tvsrc tv 1k
 xvv pv nv tv 0 vco_varactor
 
 .control
-set fdrive = 2.44e9
+set wr_singlescale
+set wr_vecnames
 
 * SMALL-SIGNAL Q AT MID TUNE
 ac lin 1 2.44g 2.44g
-let yd = (i(vnm) - i(vpm))/2
-let q_mid = imag(yd)/real(yd)
-echo "q_mid = $&q_mid"
+wrdata varactor_ac.dat vpm#branch vnm#branch
 
 * LARGE-SIGNAL CAPACITANCE
-* Skip the first 2 ns while vtune settles through its 1 kOhm, then correlate over 20 whole cycles.
 tran 1p 10.5n 0 1p
-let w = 2*pi*$fdrive
-let tstart = 2n
-let tstop = 2n + 20/$fdrive
-let amp = v(ampref)[0]
-let cq = cos(w*time)
-let sq = sin(w*time)
-let id0 = (i(vn0) - i(vp0))/2
-let idm = (i(vnm) - i(vpm))/2
-let idv = (i(vnv) - i(vpv))/2
-let iq0 = id0*cq
-let iqm = idm*cq
-let iqv = idv*cq
-let iim = idm*sq
-let ii0 = id0*sq
-let iiv = idv*sq
-meas tran q0 integ iq0 from=$&tstart to=$&tstop
-meas tran qm integ iqm from=$&tstart to=$&tstop
-meas tran qv integ iqv from=$&tstart to=$&tstop
-meas tran im integ iim from=$&tstart to=$&tstop
-meas tran i0 integ ii0 from=$&tstart to=$&tstop
-meas tran iv integ iiv from=$&tstart to=$&tstop
-let window = tstop - tstart
-let c_vt0_ff = 2*q0/window/(w*2*amp)*1e15
-let c_vtmid_ff = 2*qm/window/(w*2*amp)*1e15
-let c_vtvdd_ff = 2*qv/window/(w*2*amp)*1e15
-let span_ff = c_vt0_ff - c_vtvdd_ff
-let q_ls_vt0 = q0/i0
-let q_ls_mid = qm/im
-let q_ls_vtvdd = qv/iv
-echo "c_vt0_ff = $&c_vt0_ff"
-echo "c_vtmid_ff = $&c_vtmid_ff"
-echo "c_vtvdd_ff = $&c_vtvdd_ff"
-echo "span_ff = $&span_ff"
-echo "q_ls_vt0 = $&q_ls_vt0"
-echo "q_ls_mid = $&q_ls_mid"
-echo "q_ls_vtvdd = $&q_ls_vtvdd"
+wrdata varactor.dat p0 n0 vp0#branch vn0#branch pm nm vpm#branch vnm#branch pv nv vpv#branch vnv#branch
 .endc
 .end

@@ -533,6 +533,39 @@ def buffer_figures(folder):
     }
 
 
+VARACTOR_DRIVE = 2.44e9  # Hz
+VARACTOR_START = 2e-9  # s, after vtune has settled through its 1 kOhm
+VARACTOR_CYCLES = 20
+VARACTOR_TUNES = {"vt0": "0", "vtmid": "m", "vtvdd": "v"}  # figure suffix, instance letter
+
+
+def drive_current(waves, letter):
+    """Differential current into one varactor, from the branch currents of its p and n drives."""
+    return (waves[f"vn{letter}#branch"] - waves[f"vp{letter}#branch"]) / 2
+
+
+def varactor_figures(folder):
+    # The AC drives are 1 V and 1 V at 180 degrees, so Q is the ratio of the current's parts.
+    small = read_wrdata(folder / "varactor_ac.dat", required=("frequency", "vpm#branch", "vnm#branch"))
+    if not np.iscomplexobj(small["vpm#branch"]):
+        raise MeasurementError("the AC record must be complex")
+    mid = drive_current(small, "m")[0]
+    figures = {"q_mid": float(mid.imag / mid.real)}
+
+    required = [name for letter in VARACTOR_TUNES.values()
+                for name in (f"p{letter}", f"n{letter}", f"vp{letter}#branch", f"vn{letter}#branch")]
+    waves = read_wrdata(folder / "varactor.dat", required=tuple(required))
+    window = (VARACTOR_START, VARACTOR_START + VARACTOR_CYCLES / VARACTOR_DRIVE)
+    for suffix, letter in VARACTOR_TUNES.items():
+        voltage = waves[f"p{letter}"] - waves[f"n{letter}"]
+        admittance = fundamental_admittance(waves["time"], voltage, drive_current(waves, letter),
+                                            *window, VARACTOR_DRIVE)
+        figures[f"c_{suffix}_ff"] = 1e15 * admittance.imag / (2 * math.pi * VARACTOR_DRIVE)
+        figures[f"q_ls_{suffix}"] = admittance.imag / admittance.real
+    figures["span_ff"] = figures["c_vt0_ff"] - figures["c_vtvdd_ff"]
+    return figures
+
+
 BIAS_TOLERANCE = 0.01  # V, first buffer input against its output
 
 
@@ -551,6 +584,7 @@ BENCHES = {
     "pair": pair_figures,
     "loopgain": loopgain_figures,
     "startup": startup_figures,
+    "varactor": varactor_figures,
     "tuning": tuning_figures,
 }
 

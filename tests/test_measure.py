@@ -650,3 +650,54 @@ def test_buffer_fails_on_a_missing_vector(tmp_path):
     result = run_measure("buffer", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "vsin#branch" in result.stderr
+
+
+# VARACTOR BLOCK BENCH
+
+VARACTOR_CASE = {"0": (50e-15, 40), "m": (24e-15, 60), "v": (16e-15, 500)}  # letter: C, Q
+
+
+def varactor_record(folder, small_q=80.0, complex_ac=True):
+    omega = 2 * math.pi * 2.44e9
+    current = 1j * omega * 24e-15 * (1 - 1j / small_q)
+    if complex_ac:
+        lines = [" frequency        vpm#branch       vpm#branch       vnm#branch       vnm#branch",
+                 f" {2.44e9: .10e} {-current.real: .10e} {-current.imag: .10e} {current.real: .10e} {current.imag: .10e}"]
+        (folder / "varactor_ac.dat").write_text("\n".join(lines) + "\n")
+    else:
+        write_wrdata(folder / "varactor_ac.dat", {"frequency": np.array([2.44e9]), "vpm#branch": np.array([1.0]),
+                                                  "vnm#branch": np.array([1.0])})
+
+    time = uneven_time(10.5e-9, shortest=1e-12, longest=3e-12)
+    vectors = {"time": time}
+    for letter, (capacitance, quality) in VARACTOR_CASE.items():
+        diff = 1.5 * np.sin(omega * time)
+        slope = 1.5 * omega * np.cos(omega * time)
+        current = capacitance * slope + capacitance * omega / quality * diff
+        vectors.update({f"p{letter}": 1.1 + diff / 2, f"n{letter}": 1.1 - diff / 2,
+                        f"vp{letter}#branch": -current, f"vn{letter}#branch": current})
+    write_wrdata(folder / "varactor.dat", vectors)
+
+
+def test_varactor_figures(tmp_path):
+    varactor_record(tmp_path)
+    figures = figures_of(run_measure("varactor", tmp_path))
+    assert figures["q_mid"] == pytest.approx(80, rel=1e-4)
+    assert figures["c_vt0_ff"] == pytest.approx(50, rel=2e-3)
+    assert figures["c_vtmid_ff"] == pytest.approx(24, rel=2e-3)
+    assert figures["c_vtvdd_ff"] == pytest.approx(16, rel=2e-3)
+    assert figures["span_ff"] == pytest.approx(34, rel=5e-3)
+    assert figures["q_ls_vt0"] == pytest.approx(40, rel=5e-3)
+    assert figures["q_ls_vtvdd"] == pytest.approx(500, rel=5e-2)
+
+
+def test_varactor_fails_on_a_real_ac_record_or_missing_drive(tmp_path):
+    varactor_record(tmp_path, complex_ac=False)
+    result = run_measure("varactor", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    varactor_record(tmp_path)
+    text = (tmp_path / "varactor.dat").read_text().replace("vnv#branch", "vnx#branch")
+    (tmp_path / "varactor.dat").write_text(text)
+    result = run_measure("varactor", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "vnv#branch" in result.stderr
