@@ -566,6 +566,45 @@ def varactor_figures(folder):
     return figures
 
 
+BANK_CODES = tuple(f"{code:03b}" for code in CODES)
+
+
+def bank_admittance(folder, code):
+    """Differential admittance of the bank over the AC sweep of one code."""
+    waves = read_wrdata(folder / f"bank_cap_{code}.dat",
+                        required=("frequency", "tankp", "tankn", "vp#branch", "vn#branch"))
+    if not np.iscomplexobj(waves["vp#branch"]):
+        raise MeasurementError(f"bank_cap_{code}.dat must hold a complex AC record")
+    current = (waves["vn#branch"] - waves["vp#branch"]) / 2
+    return waves["frequency"].real, current / (waves["tankp"] - waves["tankn"])
+
+
+def bank_cap_figures(folder):
+    figures, capacitances = {}, []
+    for code in BANK_CODES:
+        frequency, admittance = bank_admittance(folder, code)
+        capacitance = 1e15 * admittance.imag / (2 * math.pi * frequency)
+        quality = admittance.imag / admittance.real
+        figures[f"c{code}_ff"] = capacitance[-1]
+        capacitances.append(capacitance[-1])
+        if code == "000":
+            figures["q000"] = quality[-1]
+        if code == "111":
+            figures["q111"] = quality[-1]
+            figures[f"q111_{frequency[0] / 1e6:.0f}mhz"] = quality[0]
+    steps = np.diff(capacitances)
+    figures.update({
+        "step_ff": (capacitances[-1] - capacitances[0]) / 7,
+        "step_min_ff": float(steps.min()),
+        "step_max_ff": float(steps.max()),
+    })
+
+    # The op runs at code 111, and each drive's branch current flows into its positive node.
+    op = read_wrdata(folder / "bank_cap_op.dat", required=("vp#branch", "vn#branch"))
+    figures["tank_load_pa"] = -1e12 * float(op["vp#branch"][0] + op["vn#branch"][0])
+    return figures
+
+
 BIAS_TOLERANCE = 0.01  # V, first buffer input against its output
 
 
@@ -578,6 +617,7 @@ def bufferstart_figures(folder):
 
 BENCHES = {
     "bank": bank_figures,
+    "bank_cap": bank_cap_figures,
     "buffer": buffer_figures,
     "bufferstart": bufferstart_figures,
     "function": function_figures,

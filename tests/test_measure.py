@@ -701,3 +701,54 @@ def test_varactor_fails_on_a_real_ac_record_or_missing_drive(tmp_path):
     result = run_measure("varactor", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "vnv#branch" in result.stderr
+
+
+# BANK CAPACITANCE BENCH
+
+def bank_cap_record(folder, capacitances, quality=50.0, complex_ac=True):
+    frequency = np.linspace(2.3e9, 2.44e9, 15)
+    omega = 2 * math.pi * frequency
+    for code, capacitance in enumerate(capacitances):
+        # 0.5 V and 0.5 V at 180 degrees on the two tank nodes
+        current = 1j * omega * capacitance * (1 - 1j / quality)
+        lines = [" frequency        tankp            tankp            tankn            tankn"
+                 "            vp#branch        vp#branch        vn#branch        vn#branch"]
+        for f, i in zip(frequency, current):
+            if complex_ac:
+                lines.append(f" {f: .10e} {0.5: .10e} {0.0: .10e} {-0.5: .10e} {0.0: .10e}"
+                             f" {-i.real: .10e} {-i.imag: .10e} {i.real: .10e} {i.imag: .10e}")
+            else:
+                lines[0] = " frequency        tankp            tankn            vp#branch        vn#branch"
+                lines.append(f" {f: .10e} {0.5: .10e} {-0.5: .10e} {-abs(i): .10e} {abs(i): .10e}")
+        (folder / f"bank_cap_{code:03b}.dat").write_text("\n".join(lines) + "\n")
+    write_wrdata(folder / "bank_cap_op.dat", {"vdd": np.array([1.8]), "vp#branch": np.array([-7e-12]),
+                                              "vn#branch": np.array([-8e-12])})
+
+
+@pytest.mark.parametrize("odd_step", [1, 6])
+def test_bank_cap_figures(tmp_path, odd_step):
+    steps = [15e-15] * 7
+    steps[odd_step] = 12e-15
+    steps[7 - odd_step] = 18e-15
+    capacitances = np.concatenate(([88e-15], 88e-15 + np.cumsum(steps)))
+    bank_cap_record(tmp_path, capacitances)
+    figures = figures_of(run_measure("bank_cap", tmp_path))
+    assert figures["c000_ff"] == pytest.approx(88, rel=1e-4)
+    assert figures["c111_ff"] == pytest.approx(193, rel=1e-4)
+    assert figures["step_ff"] == pytest.approx(15, rel=1e-4)
+    assert figures["step_min_ff"] == pytest.approx(12, rel=1e-3)
+    assert figures["step_max_ff"] == pytest.approx(18, rel=1e-3)
+    assert figures["q111"] == pytest.approx(50, rel=1e-4)
+    assert figures["tank_load_pa"] == pytest.approx(15, rel=1e-3)
+
+
+def test_bank_cap_fails_on_a_missing_code_or_a_real_record(tmp_path):
+    bank_cap_record(tmp_path, np.linspace(88e-15, 193e-15, 8))
+    (tmp_path / "bank_cap_101.dat").unlink()
+    result = run_measure("bank_cap", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "bank_cap_101.dat" in result.stderr
+    bank_cap_record(tmp_path, np.linspace(88e-15, 193e-15, 8), complex_ac=False)
+    result = run_measure("bank_cap", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "complex" in result.stderr
