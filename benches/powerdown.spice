@@ -5,12 +5,9 @@
 .param t_enable=1 kick=0
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
-let idd_off_ua = 1e6*(i(viref) - i(vsupply))
-let outp_off_v = v(outp)
-let outn_off_v = v(outn)
-echo "idd_off_ua = $&idd_off_ua"
-echo "outp_off_v = $&outp_off_v"
-echo "outn_off_v = $&outn_off_v"
+wrdata powerdown.dat vsupply#branch viref#branch outp outn
 .endc
 .end

@@ -605,6 +605,15 @@ def bank_cap_figures(folder):
     return figures
 
 
+def powerdown_figures(folder):
+    waves = read_wrdata(folder / "powerdown.dat", required=SUPPLY + ("outp", "outn"))
+    return {
+        "idd_off_ua": 1e6 * float(-waves[SUPPLY[0]][0] + waves[SUPPLY[1]][0]),
+        "outp_off_v": float(waves["outp"][0]),
+        "outn_off_v": float(waves["outn"][0]),
+    }
+
+
 BIAS_TOLERANCE = 0.01  # V, first buffer input against its output
 
 
@@ -622,6 +631,7 @@ BENCHES = {
     "bufferstart": bufferstart_figures,
     "function": function_figures,
     "pair": pair_figures,
+    "powerdown": powerdown_figures,
     "loopgain": loopgain_figures,
     "startup": startup_figures,
     "varactor": varactor_figures,

@@ -752,3 +752,23 @@ def test_bank_cap_fails_on_a_missing_code_or_a_real_record(tmp_path):
     result = run_measure("bank_cap", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "complex" in result.stderr
+
+
+# POWER-DOWN BENCH
+
+def test_powerdown_figures(tmp_path):
+    write_wrdata(tmp_path / "powerdown.dat", {
+        "vdd": np.array([1.98]), "vsupply#branch": np.array([-2.0e-6]), "viref#branch": np.array([0.5e-6]),
+        "outp": np.array([1e-3]), "outn": np.array([2e-3])})
+    figures = figures_of(run_measure("powerdown", tmp_path))
+    assert figures["idd_off_ua"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["outp_off_v"] == pytest.approx(1e-3, rel=1e-6)
+    assert figures["outn_off_v"] == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_powerdown_fails_on_a_missing_output(tmp_path):
+    write_wrdata(tmp_path / "powerdown.dat", {
+        "vdd": np.array([1.98]), "vsupply#branch": np.array([-2.0e-6]), "viref#branch": np.array([0.5e-6])})
+    result = run_measure("powerdown", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "outp" in result.stderr
