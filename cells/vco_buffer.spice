@@ -10,8 +10,9 @@ xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * COUPLING
 * The first inverter is AC coupled and biased at its own trip point, so the duty cycle does not follow the
-* tank common mode (0.96 V to 1.45 V over the corners). 40 fF is six times the inverter's input, which keeps
-* 85% of the tank swing and about 7.5 fF on the tank node (buffer bench cin_ff).
+* tank common mode, which moves by about half a volt over the corners. 40 fF is several times the
+* inverter's input, which passes over 80% of the tank swing and leaves about 7.5 fF on the tank node
+* (buffer bench cin_ff).
 xcc in gate sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 * met3 bottom plate on the gate side, estimated as in vco_bank (4.58 um square of met3)
 cplate gate vss 1.0f
@@ -26,8 +27,8 @@ xn1 mid gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xp1 mid gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * BIAS FEEDBACK
-* A long transmission gate instead of a poly resistor, 61 kOhm at fast_hot to 870 kOhm at slow_cold, so the
-* bias corner stays below 10 MHz and the gate stays small.
+* A long transmission gate instead of a poly resistor, 61 kOhm at fast_hot to 870 kOhm at slow_cold with
+* both ends at the trip point, in little area and with little capacitance on the gate node.
 xfn gate en mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfp gate enb mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
