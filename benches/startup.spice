@@ -8,11 +8,12 @@
 set wr_singlescale
 set wr_vecnames
 save xvco.tankp xvco.tankn
-let code = 0
-while code < 8
-  alterparam bit2 = $&code
-  alterparam bit1 = $&code
-  alterparam bit0 = $&code
+let bit = 0
+while bit < 2
+  let code = 7 * bit
+  alterparam bit2 = $&bit
+  alterparam bit1 = $&bit
+  alterparam bit0 = $&bit
 
   * KICK SIZED TO 1 MV
   * The tank is linear at 1 mV, so one short probe run scales the kick charge to the code's
@@ -28,7 +29,7 @@ while code < 8
 
   tran 5p 80n 0 5p
   wrdata startup_{$&code}.dat xvco.tankp xvco.tankn
-  let code = code + 7
+  let bit = bit + 1
 end
 .endc
 .end
