@@ -7,7 +7,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save xvco.tankp xvco.tankn vsupply#branch viref#branch
+save xvco.tankp xvco.tankn vsupply#branch viref#branch vdd xvco.xbank.sp0 xvco.xbank.sn0 xvco.xbank.sp1 xvco.xbank.sn1 xvco.xbank.sp2 xvco.xbank.sn2
 let code = 0
 while code < 8
   let b2 = floor(code / 4)
@@ -20,12 +20,12 @@ while code < 8
   alterparam tune = 0
   reset
   tran 5p 40n 0 5p
-  wrdata tuning_{$&code}_low.dat xvco.tankp xvco.tankn vsupply#branch viref#branch
+  wrdata tuning_{$&code}_low.dat xvco.tankp xvco.tankn vsupply#branch viref#branch vdd xvco.xbank.sp0 xvco.xbank.sn0 xvco.xbank.sp1 xvco.xbank.sn1 xvco.xbank.sp2 xvco.xbank.sn2
 
   alterparam tune = 1
   reset
   tran 5p 40n 0 5p
-  wrdata tuning_{$&code}_high.dat xvco.tankp xvco.tankn vsupply#branch viref#branch
+  wrdata tuning_{$&code}_high.dat xvco.tankp xvco.tankn vsupply#branch viref#branch vdd xvco.xbank.sp0 xvco.xbank.sn0 xvco.xbank.sp1 xvco.xbank.sn1 xvco.xbank.sp2 xvco.xbank.sn2
 
   let code = code + 1
 end

@@ -72,7 +72,8 @@ Findings
      - moderate
      - Weak hold devices from the tank nodes keep an off unit's switch nodes at the tank's
        level. See "Changes after the review" for how they are gated.
-     - Project row bank_switch_swing at fast_hot from the bank block bench (CI).
+     - Project row bank_switch_swing at fast_hot, from the off units in the tuning runs of the
+       whole circuit at every code and both vtune ends (CI).
    * - R8
      - A 1 mV .ic held across the coils' DC path drives current into them during the operating
        point, so the tank starts from about 20 mV and start-up reads short.

@@ -381,6 +381,24 @@ def supply_current(time, waves, start, end):
     return mean_over(time, drawn, start, end)
 
 
+def switch_nodes(bit):
+    return (f"xvco.xbank.sp{bit}", f"xvco.xbank.sn{bit}")
+
+
+ALL_SWITCH_NODES = tuple(name for bit in range(3) for name in switch_nodes(bit))
+
+
+def node_range(time, waves, nodes, start, end):
+    """Highest and lowest level that any of the nodes reaches inside a window."""
+    windows = [_window(*_samples(time, waves[name]), start, end)[1] for name in nodes]
+    return max(float(window.max()) for window in windows), min(float(window.min()) for window in windows)
+
+
+def rail_excursion(high, low, supply):
+    """How far a node range passes beyond vdd or below ground, negative while inside."""
+    return max(high - supply, -low)
+
+
 def function_figures(folder):
     waves = read_wrdata(folder / "function.dat",
                         required=TANK + ("outp", "outn", "xvco.ntail", "vdd") + SUPPLY)
@@ -419,30 +437,44 @@ def startup_figures(folder):
     return figures
 
 
+class TuningRuns(NamedTuple):
+    bands: list  # Hz, frequency at both vtune ends of every code
+    swings: list  # V peak to peak, every run
+    currents: list  # A, every run
+    excursions: list  # V, off units' switch nodes beyond the rails, every run with an off unit
+
+
 def read_tuning(folder):
-    """Frequency at both vtune ends of every code, with each run's swing and current."""
-    bands, swings, currents = [], [], []
+    runs = TuningRuns([], [], [], [])
     for code in CODES:
+        off_bits = [bit for bit in range(3) if (code >> bit) & 1 == 0]
+        off_nodes = tuple(name for bit in off_bits for name in switch_nodes(bit))
         band = []
         for end in TUNE_ENDS:
-            waves = read_wrdata(folder / f"tuning_{code}_{end}.dat", required=TANK + SUPPLY)
+            waves = read_wrdata(folder / f"tuning_{code}_{end}.dat",
+                                required=TANK + SUPPLY + ("vdd",) + ALL_SWITCH_NODES)
             time, run = settled_oscillation(waves)
+            window = (run.start, run.end)
             band.append(run.frequency)
-            swings.append(run.swing)
-            currents.append(supply_current(time, waves, run.start, run.end))
-        bands.append(band)
-    return bands, swings, currents
+            runs.swings.append(run.swing)
+            runs.currents.append(supply_current(time, waves, *window))
+            if off_nodes:
+                high, low = node_range(time, waves, off_nodes, *window)
+                runs.excursions.append(rail_excursion(high, low, mean_over(time, waves["vdd"], *window)))
+        runs.bands.append(band)
+    return runs
 
 
 def tuning_figures(folder):
-    bands, swings, currents = read_tuning(folder)
-    low, high = band_edges(bands)
+    runs = read_tuning(folder)
+    low, high = band_edges(runs.bands)
     return {
         "f_low_ghz": low / 1e9,
         "f_high_ghz": high / 1e9,
-        "overlap_mhz": band_overlap(bands) / 1e6,
-        "swing_vpp": min(swings),
-        "idd_ma": 1e3 * max(currents),
+        "overlap_mhz": band_overlap(runs.bands) / 1e6,
+        "swing_vpp": min(runs.swings),
+        "idd_ma": 1e3 * max(runs.currents),
+        "switch_excursion_mv": 1e3 * max(runs.excursions),
     }
 
 
@@ -467,40 +499,6 @@ def loopgain_figures(folder):
     active = waves["ipair"] / vdiff
     result = loop_gain(waves["frequency"], active, 1 / vdiff - active)
     return {"loop_gain": result.gain, "f_zero_ghz": result.frequency / 1e9}
-
-
-BANK_RUNS = {"000": (0, 1, 2), "010": (0, 2)}  # run, bits whose units are off
-
-
-def switch_nodes(bit):
-    return (f"xbank.sp{bit}", f"xbank.sn{bit}")
-
-
-def rail_excursion(high, low, supply):
-    """How far a node range passes beyond vdd or below ground, negative while inside."""
-    return max(high - supply, -low)
-
-
-def bank_figures(folder):
-    """Off units' switch nodes against the rails, worst over both runs."""
-    runs = {}
-    for run, off_bits in BANK_RUNS.items():
-        nodes = [name for bit in off_bits for name in switch_nodes(bit)]
-        waves = read_wrdata(folder / f"bank_{run}.dat",
-                            required=("vdd", "tankp") + switch_nodes(1) + tuple(nodes))
-        high = max(np.max(waves[name]) for name in nodes)
-        low = min(np.min(waves[name]) for name in nodes)
-        runs[run] = (waves, high, low, rail_excursion(high, low, np.mean(waves["vdd"])))
-    tank = runs["000"][0]["tankp"]
-    on_units = runs["010"][0]
-    return {
-        "tank_high_v": float(np.max(tank)),
-        "tank_low_v": float(np.min(tank)),
-        "switch_high_v": float(max(high for _, high, _, _ in runs.values())),
-        "switch_low_v": float(min(low for _, _, low, _ in runs.values())),
-        "switch_excursion_mv": 1e3 * float(max(excursion for *_, excursion in runs.values())),
-        "on_switch_high_v": float(max(np.max(on_units[name]) for name in switch_nodes(1))),
-    }
 
 
 BUFFER_DRIVE = 2.44e9  # Hz, the sine on the input capacitance copy
@@ -625,7 +623,6 @@ def bufferstart_figures(folder):
 
 
 BENCHES = {
-    "bank": bank_figures,
     "bank_cap": bank_cap_figures,
     "buffer": buffer_figures,
     "bufferstart": bufferstart_figures,

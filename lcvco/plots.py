@@ -36,7 +36,7 @@ def settled_waves(path):
 def plot_bands(run, label, path):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for offset, corner in zip((-0.2, 0, 0.2), CORNERS):
-        bands, _, _ = measure.read_tuning(corner_folder(run, "tuning", corner))
+        bands = measure.read_tuning(corner_folder(run, "tuning", corner)).bands
         for code, (low, high) in enumerate(np.array(bands) / 1e9):
             axes.plot([code + offset] * 2, [low, high], color=COLOURS[corner], linewidth=4,
                       label=corner if code == 0 else None)

@@ -378,21 +378,42 @@ def tuning_frequency(code, end):
     return 2.6e9 - 25e6 * code + (40e6 if end == "high" else 0)
 
 
-def tuning_records(folder, weak=(None, None), hungry=(None, None), dead=(None, None)):
+def tuning_record(path, frequency, amplitude=0.6, current=-0.9e-3, switches=(), supply=1.8, spike=None):
+    """One run with the bank's switch nodes clipped flat between a low and a high level.
+
+    switches maps a node such as sp0 to its levels, every other node sits between 0.4 V and 1.6 V.
+    A spike lifts one node to 2.5 V during the third cycle, before the settled window.
+    """
+    time = uneven_time(45 / frequency)
+    phase = 2 * math.pi * frequency * time
+    sine = amplitude * np.sin(phase)
+    vectors = {
+        "time": time,
+        "xvco.tankp": 1 + sine,
+        "xvco.tankn": 1 - sine,
+        "vsupply#branch": np.full_like(time, current),
+        "viref#branch": np.full_like(time, 0.1e-3),
+        "vdd": np.full_like(time, supply),
+    }
+    for bit in range(3):
+        for side in ("sp", "sn"):
+            node = f"{side}{bit}"
+            low, high = dict(switches).get(node, (0.4, 1.6))
+            level = np.clip((low + high) / 2 + 0.6 * (high - low) * np.sin(phase), low, high)
+            if node == spike:
+                level = np.where((time > 2 / frequency) & (time < 3 / frequency), 2.5, level)
+            vectors[f"xvco.xbank.{node}"] = level
+    write_wrdata(path, vectors)
+
+
+def tuning_records(folder, weak=(None, None), hungry=(None, None), dead=(None, None), switches=None, **options):
+    """Every code at both vtune ends, switches mapping (code, end) to one run's switch levels."""
     for code in range(8):
         for end in ("low", "high"):
-            frequency = tuning_frequency(code, end)
-            time = uneven_time(45 / frequency)
             amplitude = 0.2 if (code, end) == weak else (0.0 if (code, end) == dead else 0.6)
-            sine = amplitude * np.sin(2 * math.pi * frequency * time)
-            current = -1.5e-3 if (code, end) == hungry else -0.9e-3
-            write_wrdata(folder / f"tuning_{code}_{end}.dat", {
-                "time": time,
-                "xvco.tankp": 1 + sine,
-                "xvco.tankn": 1 - sine,
-                "vsupply#branch": np.full_like(time, current),
-                "viref#branch": np.full_like(time, 0.1e-3),
-            })
+            tuning_record(folder / f"tuning_{code}_{end}.dat", tuning_frequency(code, end), amplitude,
+                          current=-1.5e-3 if (code, end) == hungry else -0.9e-3,
+                          switches=(switches or {}).get((code, end), ()), **options)
 
 
 @pytest.mark.parametrize("weak, hungry", [((1, "low"), (6, "high")), ((6, "high"), (1, "low"))])
@@ -404,18 +425,12 @@ def test_tuning_figures(tmp_path, weak, hungry):
     assert figures["overlap_mhz"] == pytest.approx(15, abs=0.5)
     assert figures["swing_vpp"] == pytest.approx(0.8, rel=1e-3)
     assert figures["idd_ma"] == pytest.approx(1.6, rel=1e-6)
+    assert figures["switch_excursion_mv"] == pytest.approx(-200, abs=1e-3)
 
 
 def test_tuning_gap_is_negative(tmp_path):
     tuning_records(tmp_path)
-    slow = tmp_path / "tuning_3_high.dat"
-    slow.unlink()
-    frequency = 2.45e9
-    time = uneven_time(45 / frequency)
-    sine = 0.6 * np.sin(2 * math.pi * frequency * time)
-    write_wrdata(slow, {"time": time, "xvco.tankp": 1 + sine, "xvco.tankn": 1 - sine,
-                        "vsupply#branch": np.full_like(time, -0.9e-3),
-                        "viref#branch": np.full_like(time, 0.1e-3)})
+    tuning_record(tmp_path / "tuning_3_high.dat", 2.45e9)
     figures = figures_of(run_measure("tuning", tmp_path))
     # code 3 spans 2.45 to 2.525 GHz, code 4 2.5 to 2.54 GHz, code 2 2.55 to 2.59 GHz
     assert figures["overlap_mhz"] == pytest.approx(-25, abs=0.5)
@@ -429,6 +444,64 @@ def test_tuning_fails_on_a_silent_or_missing_run(tmp_path, damage):
     result = run_measure("tuning", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# Code 2 has bit 1 set, so units 0 and 2 are off. Code 5 has bits 2 and 0 set, so unit 1 is off.
+@pytest.mark.parametrize("switches", [
+    {(2, "low"): {"sp0": (0.4, 1.95)}, (5, "high"): {"sn1": (-0.12, 1.6)}},
+    {(2, "low"): {"sp0": (0.4, 1.92)}, (5, "high"): {"sn1": (-0.15, 1.6)}},
+])
+def test_tuning_switch_excursion_takes_the_worst_run(tmp_path, switches):
+    tuning_records(tmp_path, switches=switches)
+    figures = figures_of(run_measure("tuning", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(150, abs=1e-3)
+
+
+def test_tuning_switch_excursion_follows_vdd(tmp_path):
+    tuning_records(tmp_path, switches={(0, "high"): {"sn2": (0.4, 2.0)}}, supply=1.98)
+    figures = figures_of(run_measure("tuning", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(20, abs=1e-3)
+
+
+def test_tuning_switch_excursion_leaves_out_on_units(tmp_path):
+    tuning_records(tmp_path, switches={
+        (1, "high"): {"sp0": (-0.3, 2.5)},
+        (5, "low"): {"sp0": (-0.3, 2.5), "sn2": (-0.3, 2.5), "sp1": (0.1, 1.6)},
+        (6, "low"): {"sn2": (-0.3, 2.5), "sn1": (-0.3, 2.5)},
+        (7, "high"): {"sp1": (-0.3, 2.5)},
+    })
+    figures = figures_of(run_measure("tuning", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(-100, abs=1e-3)
+
+
+def test_tuning_switch_excursion_waits_for_the_settled_window(tmp_path):
+    tuning_records(tmp_path, spike="sp1")
+    figures = figures_of(run_measure("tuning", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(-200, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no node", "no vector xvco.xbank.sn2"),
+    ("no vdd", "no vector vdd"),
+    ("garbled", "non-numeric"),
+])
+def test_tuning_fails_on_a_missing_or_garbled_switch_node(tmp_path, damage, message):
+    tuning_records(tmp_path)
+    path = tmp_path / "tuning_6_low.dat"
+    lines = path.read_text().splitlines()
+    if damage == "no node":
+        lines[0] = lines[0].replace("xvco.xbank.sn2", "xvco.xbank.sx2")
+    elif damage == "no vdd":
+        lines[0] = lines[0].replace("vdd", "vdx")
+    else:
+        fields = lines[200].split()
+        fields[-1] = fields[-1].replace("e", "x")
+        lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_measure("tuning", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 # PAIR ADMITTANCE
@@ -549,65 +622,6 @@ def test_bufferstart_fails_on_a_missing_vector_or_file(tmp_path):
     result = run_measure("bufferstart", tmp_path / "absent")
     assert result.returncode != 0
     assert result.stdout == ""
-
-
-# BANK SWITCH NODES
-
-def bank_record(folder, run, peaks, supply=1.8):
-    """Switch nodes as sines between a low and a high level, per node name."""
-    time = np.linspace(0, 20 / F_TANK, 2001)
-    sine = np.sin(2 * math.pi * F_TANK * time)
-    vectors = {"time": time, "vdd": np.full_like(time, supply), "tankp": 1.1 + 0.8 * sine}
-    for bit in range(3):
-        for side in ("sp", "sn"):
-            low, high = peaks.get(f"{side}{bit}", (0.4, 1.6))
-            vectors[f"xbank.{side}{bit}"] = (low + high) / 2 + (high - low) / 2 * sine
-    write_wrdata(folder / f"bank_{run}.dat", vectors)
-
-
-def test_bank_figures_inside_the_rails(tmp_path):
-    bank_record(tmp_path, "000", {"sn2": (0.3, 1.6)})
-    bank_record(tmp_path, "010", {})
-    figures = figures_of(run_measure("bank", tmp_path))
-    assert figures["switch_excursion_mv"] == pytest.approx(-200, abs=0.5)
-    assert figures["switch_low_v"] == pytest.approx(0.3, abs=1e-3)
-    assert figures["tank_high_v"] == pytest.approx(1.9, abs=1e-3)
-
-
-@pytest.mark.parametrize("worse", ["000", "010"])
-def test_bank_takes_the_worse_run(tmp_path, worse):
-    bank_record(tmp_path, "000", {"sp0": (0.4, 1.95)} if worse == "000" else {"sp2": (-0.05, 1.6)})
-    bank_record(tmp_path, "010", {"sn0": (0.4, 1.95)} if worse == "010" else {"sp2": (-0.05, 1.6)})
-    figures = figures_of(run_measure("bank", tmp_path))
-    assert figures["switch_excursion_mv"] == pytest.approx(150, abs=0.5)
-
-
-def test_bank_leaves_out_the_on_unit(tmp_path):
-    bank_record(tmp_path, "000", {})
-    bank_record(tmp_path, "010", {"sp1": (-0.3, 2.5)})
-    figures = figures_of(run_measure("bank", tmp_path))
-    assert figures["switch_excursion_mv"] == pytest.approx(-200, abs=0.5)
-    assert figures["on_switch_high_v"] == pytest.approx(2.5, abs=1e-3)
-
-
-def test_bank_fails_on_a_missing_run_or_node(tmp_path):
-    bank_record(tmp_path, "000", {})
-    result = run_measure("bank", tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-    assert "bank_010.dat" in result.stderr
-    text = (tmp_path / "bank_000.dat").read_text().replace("xbank.sn2", "xbank.sx2")
-    (tmp_path / "bank_000.dat").write_text(text)
-    bank_record(tmp_path, "010", {})
-    result = run_measure("bank", tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-    assert "xbank.sn2" in result.stderr
-
-
-def test_bank_counts_a_node_below_ground(tmp_path):
-    bank_record(tmp_path, "000", {"sn1": (-0.12, 1.6)})
-    bank_record(tmp_path, "010", {})
-    figures = figures_of(run_measure("bank", tmp_path))
-    assert figures["switch_excursion_mv"] == pytest.approx(120, abs=0.5)
 
 
 # BUFFER BLOCK BENCH
