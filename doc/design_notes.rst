@@ -98,3 +98,41 @@ Reference starved at slow_cold
   The pin voltages and the settling come from a deck on the fixture that was not committed,
   and the function figures from ``signoff sim signoff/vco.toml function --corner slow_cold``
   on commit 4eb76d9.
+
+Start-up bench driving the bit lines past vdd
+---------------------------------------------
+
+- Seen: the start-up bench set every bit parameter to the code itself, 0 and then 7, and the
+  fixture drives a bit line to its parameter times vdd. At code 111 each bit line was driven
+  to 7 vdd (12.6 V at typical) through its 1 kOhm resistor. The settled oscillation of that
+  record was 2.24 Vpp at 2.330 GHz at typical, against 2.40 Vpp at 2.311 GHz with the bits
+  at vdd.
+- Cause: the deck's loop counter was used both as the code and as the value of each bit.
+- Fix: the loop now counts a bit value of 0 and 1, sets all three bits to it and names the
+  record by the code (0 or 7), so every bit line is driven to 0 or vdd. Code 111 sets
+  startup_ns at both corners. It fell from 12.73 ns to 12.38 ns at typical and from
+  16.38 ns to 15.93 ns at slow_cold (``signoff sim signoff/vco.toml startup --corner
+  typical`` and ``--corner slow_cold``, on commit 91a8757 before and ca00f4b after).
+
+Bank rail excursion judged at an assumed common mode
+----------------------------------------------------
+
+- Seen: the row bank_switch_swing was judged on a block bench that drove the bank from ideal
+  sources at a common mode of 0.61 vdd and 0.45 vdd peak a side. In the tuning runs of the
+  whole circuit the tank common mode lies between 0.726 vdd and 0.739 vdd at fast_hot.
+- Cause: the block bench's drive was chosen before the whole circuit ran and was never
+  compared with it.
+- Fix: the tuning bench now saves vdd and the six switch nodes of the bank, and its
+  measurement prints switch_excursion_mv, the largest excursion of an off unit's switch
+  nodes past either rail over the settled window of every code at both vtune ends. The row
+  takes that figure. The block bench is removed because nothing else used it, and every
+  code that it ran is among the tuning runs.
+- Result: at fast_hot the whole circuit gives -116.3 mV, with its peak at code 001 and
+  vtune = 0 on sp2 and sn2 (1.864 V). The block bench gave -116.3 mV as well. At typical the
+  whole circuit gives -133.5 mV, with its peak at code 000 and vtune = 0 on sp2 and sn2.
+  At fast_hot the off units' switch nodes peak between 1.861 V and 1.864 V at every code and
+  on the block bench alike, while their lowest level rises from 0.35 V on the block bench
+  to between 0.84 V and 0.92 V in the whole circuit. The row figures come from ``signoff sim
+  signoff/vco.toml tuning --corner fast_hot`` and ``--corner typical`` on commit ef44b94,
+  and ``signoff sim signoff/vco.toml bank --corner fast_hot`` on commit ca00f4b. The peak
+  nodes, levels and common modes were read from the same runs' records.
