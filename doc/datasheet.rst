@@ -201,8 +201,8 @@ CORNER`` on the same commit. The input capacitance of one buffer is 7.5 fF at ty
 2.44 GHz (``buffer`` block bench, cin_ff).
 
 Phase noise and the agreement of the behavioural model are not measured yet, because the
-model is not written. The crossing runs of the passive corners against the transistor corners
-have not been run.
+model is not written. The crossings of process, supply, temperature and passives beyond these
+three corners were run once outside CI, and their figures are in the note "Corner crossings".
 
 Figures
 -------
