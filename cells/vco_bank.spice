@@ -7,11 +7,11 @@
 * no bottom-plate capacitance, so it is estimated at the end of this cell.
 
 * FIXED PAIR
-* 2 x 34 fF at 2.00 fF/um2 on 4.15 um x 4.15 um puts code 011 at vtune = vdd/2 on 2.44 GHz at typical,
-* with the pair's 182 fF.
+* 2 x 28 fF at 2.00 fF/um2 on 3.75 um x 3.75 um centres the band at typical with the pair's 182 fF
+* and the twelve-finger varactor.
 * The two caps face opposite ways, so each tank node carries one bottom plate.
-xfixed_a tankp tankn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xfixed_b tankn tankp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xfixed_a tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xfixed_b tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 
 * BIT 0, ONE UNIT
 * The hold devices take the inverted bit instead of vdd, so an on unit draws no current from the tank
