@@ -624,6 +624,31 @@ def bufferstart_figures(folder):
     return {"bias_settle_ns": 1e9 * delay}
 
 
+MIRROR_RATIO = 4.5
+MIRROR_VDS = 0.35   # V, just below the tail's mean drain voltage at slow_cold, the lowest corner
+
+
+def mirror_ratio(vds, tail, reference, at):
+    """Tail current over the reference current at the drain voltage at."""
+    vds, tail, reference = _samples(vds, tail, reference)
+    if not vds[0] <= at <= vds[-1]:
+        raise MeasurementError(f"drain voltage {at} V is outside the sweep")
+    if np.any(reference <= 0):
+        raise MeasurementError("the reference current must flow into iref throughout the sweep")
+    return float(np.interp(at, vds, tail / reference))
+
+
+def mirror_figures(folder):
+    """vdrain holds the tail's drain, so the tail current leaves it as a negative branch current."""
+    sweep = read_wrdata(folder / "mirror.dat", required=("v-sweep", "vdrain#branch", "viref#branch"))
+    ratio = mirror_ratio(sweep["v-sweep"], -sweep["vdrain#branch"], sweep["viref#branch"], MIRROR_VDS)
+    return {
+        "ratio": ratio,
+        "ratio_error_pct": 100 * abs(ratio / MIRROR_RATIO - 1),
+        "tail_ua": 1e6 * float(np.interp(MIRROR_VDS, sweep["v-sweep"], -sweep["vdrain#branch"])),
+    }
+
+
 BENCHES = {
     "bank": bank_figures,
     "bank_cap": bank_cap_figures,
@@ -633,6 +658,7 @@ BENCHES = {
     "pair": pair_figures,
     "powerdown": powerdown_figures,
     "loopgain": loopgain_figures,
+    "mirror": mirror_figures,
     "startup": startup_figures,
     "varactor": varactor_figures,
     "tuning": tuning_figures,

@@ -772,3 +772,40 @@ def test_powerdown_fails_on_a_missing_output(tmp_path):
     result = run_measure("powerdown", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "outp" in result.stderr
+
+
+# TAIL MIRROR
+
+def mirror_record(path, reference=100e-6, ratio=4.2, knee=0.15):
+    """A tail that rises linearly to its ratio at the knee and is flat beyond it."""
+    vds = np.linspace(0, 0.9, 91)
+    tail = ratio * reference * np.minimum(vds / knee, 1.0)
+    write_wrdata(path, {"v-sweep": vds, "vdrain#branch": -tail, "viref#branch": np.full_like(vds, reference)})
+
+
+def test_mirror_ratio_at_the_working_drain_voltage(tmp_path):
+    mirror_record(tmp_path / "mirror.dat", ratio=4.2)
+    figures = figures_of(run_measure("mirror", tmp_path))
+    assert figures["ratio"] == pytest.approx(4.2, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(100 * 0.3 / 4.5, rel=1e-6)
+    assert figures["tail_ua"] == pytest.approx(420, rel=1e-6)
+
+
+def test_mirror_ratio_on_the_triode_side_and_above_the_ratio(tmp_path):
+    # A knee above the working voltage reads 0.35/0.5 of the ratio, and a high ratio an error of the same size.
+    mirror_record(tmp_path / "mirror.dat", ratio=5.0, knee=0.5)
+    assert figures_of(run_measure("mirror", tmp_path))["ratio"] == pytest.approx(3.5, rel=1e-6)
+    mirror_record(tmp_path / "mirror.dat", ratio=4.8)
+    assert figures_of(run_measure("mirror", tmp_path))["ratio_error_pct"] == pytest.approx(100 / 15, rel=1e-6)
+
+
+def test_mirror_fails_on_a_reversed_reference_or_a_missing_record(tmp_path):
+    mirror_record(tmp_path / "mirror.dat", reference=-100e-6)
+    result = run_measure("mirror", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "reference" in result.stderr
+    (tmp_path / "mirror.dat").write_text(" v-sweep vdrain#branch viref#branch\n 0.0 x 1e-4\n")
+    result = run_measure("mirror", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    result = run_measure("mirror", tmp_path / "absent")
+    assert result.returncode != 0 and result.stdout == ""
