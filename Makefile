@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SECTIONS := 10
 
-.PHONY: all tank tank-check gmid test typical crossings signoff plots clean
+.PHONY: all tank tank-check gmid layout test typical crossings signoff plots clean
 
 all: tank-check test
 
@@ -17,6 +17,10 @@ tank-check:
 # GM/ID TABLES
 gmid:
 	$(PYTHON) -m lcvco.gmid build --corner all --output tables
+
+# CORE LAYOUT
+layout:
+	$(PYTHON) layout/core.py --output build/gds
 
 # TESTS
 test:

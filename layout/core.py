@@ -1,0 +1,466 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import gdstk
+
+GRID = 0.005  # um
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+METALS = ("li", "met1", "met2", "met3", "met4")
+
+# Cut between each metal and the next: size, spacing, enclosure on every side, enclosure
+# on one of two adjacent sides (the larger of the two metals' rules).
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, 0.03, 0.06),
+    "met1": ("via", 0.15, 0.17, 0.055, 0.085),
+    "met2": ("via2", 0.2, 0.2, 0.065, 0.085),
+    "met3": ("via3", 0.2, 0.2, 0.065, 0.09),
+}
+
+# DEVICES
+class Device(NamedTuple):
+    implant: str
+    tap_implant: str
+    well: str | None
+    threshold: str | None
+
+
+DEVICES = {
+    "nfet_01v8": Device("nsdm", "psdm", None, None),
+    "nfet_01v8_lvt": Device("nsdm", "psdm", None, "lvtn"),
+    "pfet_01v8": Device("psdm", "nsdm", "nwell", None),
+    "pfet_01v8_lvt": Device("psdm", "nsdm", "nwell", "lvtn"),
+}
+
+# MOSFET ROW RULES
+CONTACTED = 0.33  # diffusion between two gates, licon and its spacing to both
+LICON = 0.17
+ENDCAP = 0.13  # poly past the diffusion at an end without contact
+BAR_GAP = 0.155  # diffusion to the poly bar, so its licons clear a pfet's psdm by 0.235 (licon.9)
+BAR = 0.33
+POLY_SPACE = 0.21
+IMPLANT = 0.125
+THRESHOLD = 0.18
+WELL = 0.3
+TAP = 0.41  # tap strip, 0.12 around its licons
+RAIL = 0.6  # met1 over a tap strip
+
+
+class Rect(NamedTuple):
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    def overlap(self, other):
+        x0, y0 = max(self.x0, other.x0), max(self.y0, other.y0)
+        x1, y1 = min(self.x1, other.x1), min(self.y1, other.y1)
+        return Rect(x0, y0, x1, y1) if x0 < x1 and y0 < y1 else None
+
+
+class Bar(NamedTuple):
+    letter: str  # the device of the fingers that it joins
+    x: float  # centre, where its met1 pad sits
+    pad: Rect  # met1 pad, None on a dummy
+
+
+class Row(NamedTuple):
+    strips: list  # x of every source and drain strip, left to right
+    sides: list  # the (letter, group) fingers either side of each strip, None past an end
+    diffusion: Rect
+    bars: dict  # "top" and "bottom" bars
+    rails: dict  # met1 over the tap strip at each end that has one
+
+
+# DRAWING HELPERS
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), *LAYERS[layer]))
+    return Rect(snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+def cuts(cell, layer, area, size, space, margin=(0.0, 0.0)):
+    """Fill an area with a centred array of square cuts, kept margin (x, y) inside its edges."""
+    pitch = size + space
+    x0, y0, x1, y1 = area.x0 + margin[0], area.y0 + margin[1], area.x1 - margin[0], area.y1 - margin[1]
+    columns = math.floor((x1 - x0 - size) / pitch + 1e-6) + 1
+    rows = math.floor((y1 - y0 - size) / pitch + 1e-6) + 1
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {layer} in {area}")
+    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def via_cuts(cell, metal, area):
+    """Cuts from metal to the metal above, with the larger enclosure across the narrower side."""
+    layer, size, space, enclosure, one_side = CUTS[metal]
+    width, height = area.x1 - area.x0, area.y1 - area.y0
+    roomy = size + 2 * one_side - 1e-6
+    if width >= roomy and height >= roomy:
+        margin = (one_side, one_side)
+    elif width < height:
+        margin = (enclosure, one_side)
+    else:
+        margin = (one_side, enclosure)
+    cuts(cell, layer, area, size, space, margin)
+
+
+def strap(cell, metal, area, to=None, at=None):
+    """A wire on one metal, with the via stack to another metal over `at` (default: all of it)."""
+    area = box(cell, metal, *area)
+    if to is not None:
+        stack = Rect(*(at or area))
+        low, high = sorted((METALS.index(metal), METALS.index(to)))
+        for lower, upper in zip(METALS[low:high], METALS[low + 1:high + 1]):
+            box(cell, lower, *stack)
+            box(cell, upper, *stack)
+            via_cuts(cell, lower, stack)
+    return area
+
+
+def port(cell, metal, text, x, y):
+    layer, texttype = LABELS[metal]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
+
+
+# MOSFET ROW
+
+def fingers_of(order):
+    """Split a finger order such as '. AA BB .' into (letter, group) per finger.
+
+    Letters in one word share a gate bar, and every '.' is a dummy of its own.
+    """
+    fingers = []
+    for group, word in enumerate(order.split()):
+        if len(set(word)) != 1:
+            raise ValueError(f"gate group '{word}' mixes devices")
+        for index, letter in enumerate(word):
+            fingers.append((letter, (group, index) if letter == "." else (group, 0)))
+    return fingers
+
+
+def mos_row(cell, kind, width, length, order, x, y, gates=("top",), tap=None):
+    """Draw a row of fingers centred on x with its diffusion starting at y.
+
+    gates names the ends whose poly is contacted. tap maps an end to a gap: a tap strip of the
+    body's polarity that far past that end of the diffusion, with a met1 rail over it.
+    A dummy's gate is tied by li to its outer diffusion.
+    """
+    device = DEVICES[kind]
+    fingers = fingers_of(order)
+    count = len(fingers)
+    pitch = length + CONTACTED
+    strips = [snap(x - count * pitch / 2 + index * pitch) for index in range(count + 1)]
+    half = CONTACTED / 2
+    top = y + width
+    diffusion = box(cell, "diff", strips[0] - half, y, strips[-1] + half, top)
+    box(cell, device.implant, diffusion.x0 - IMPLANT, y - IMPLANT, diffusion.x1 + IMPLANT, top + IMPLANT)
+    if device.threshold:
+        box(cell, device.threshold, diffusion.x0 - THRESHOLD, y - THRESHOLD,
+            diffusion.x1 + THRESHOLD, top + THRESHOLD)
+
+    # source and drain strips
+    for strip in strips:
+        column = Rect(strip - LICON / 2, y, strip + LICON / 2, top)
+        cuts(cell, "licon", column, LICON, LICON, (0, 0.08))
+        box(cell, "li", *column)
+        cuts(cell, "mcon", column, LICON, 0.19, (0, 0.06))
+        box(cell, "met1", strip - 0.13, y, strip + 0.13, top)
+
+    # gates and their bars
+    bottom_end = y - (BAR_GAP if "bottom" in gates else ENDCAP)
+    top_end = top + (BAR_GAP if "top" in gates else ENDCAP)
+    for index in range(count):
+        box(cell, "poly", strips[index] + half, bottom_end, strips[index + 1] - half, top_end)
+    bars = {}
+    for end in gates:
+        bar_y = top + BAR_GAP if end == "top" else y - BAR_GAP - BAR
+        contact = Rect(diffusion.x0, bar_y + 0.08, diffusion.x1, bar_y + 0.08 + LICON)
+        box(cell, "npc", diffusion.x0, contact.y0 - 0.1, diffusion.x1, contact.y1 + 0.1)
+        bars[end] = []
+        start = 0
+        previous = None
+        while start < count:
+            stop = start + 1
+            while stop < count and fingers[stop] == fingers[start]:
+                stop += 1
+            letter = fingers[start][0]
+            left, right = strips[start] + half, strips[stop] - half
+            centre = (left + right) / 2
+            left, right = min(left, centre - BAR / 2), max(right, centre + BAR / 2)
+            if previous is not None and left - previous < POLY_SPACE - 1e-6:
+                raise ValueError(f"gate bars at {end} {left - previous:.3f} um apart, poly needs {POLY_SPACE}: "
+                                 "join the groups, or put a dummy or a longer group between them")
+            previous = right
+            box(cell, "poly", left, bar_y, right, bar_y + BAR)
+            cuts(cell, "licon", Rect(left, contact.y0, right, contact.y1), LICON, LICON, (0.06, 0))
+            licons = math.floor((right - left - 0.12 - LICON) / (2 * LICON) + 1e-6) + 1
+            reach = ((licons - 1) * 2 * LICON + LICON) / 2 + 0.08
+            box(cell, "li", centre - reach, contact.y0, centre + reach, contact.y1)
+            pad = None
+            if letter == ".":
+                # tie to the outer diffusion
+                outer = start if start == 0 or fingers[start - 1][0] == "." else stop
+                box(cell, "li", strips[outer] - LICON / 2, min(contact.y0, top), strips[outer] + LICON / 2,
+                    max(contact.y1, y))
+                box(cell, "li", min(strips[outer] - LICON / 2, centre), contact.y0,
+                    max(strips[outer] + LICON / 2, centre), contact.y1)
+            else:
+                mcon = Rect(centre - LICON / 2, contact.y0, centre + LICON / 2, contact.y1)
+                box(cell, "mcon", *mcon)
+                pad = box(cell, "met1", mcon.x0 - 0.06, mcon.y0 - 0.06, mcon.x1 + 0.06, mcon.y1 + 0.06)
+            bars[end].append(Bar(letter, snap(centre), pad))
+            start = stop
+
+    # tap strips and well
+    rails = {}
+    outline = diffusion
+    for end, gap in (tap or {}).items():
+        tap_y = top + gap if end == "top" else y - gap - TAP
+        strip = box(cell, "tap", diffusion.x0, tap_y, diffusion.x1, tap_y + TAP)
+        box(cell, device.tap_implant, strip.x0 - IMPLANT, strip.y0 - IMPLANT, strip.x1 + IMPLANT, strip.y1 + IMPLANT)
+        cuts(cell, "licon", strip, LICON, LICON, (0.12, 0.12))
+        box(cell, "li", *strip)
+        cuts(cell, "mcon", strip, LICON, 0.19, (0.12, 0.12))
+        middle = (strip.y0 + strip.y1) / 2
+        rails[end] = box(cell, "met1", strip.x0, middle - RAIL / 2, strip.x1, middle + RAIL / 2)
+        outline = Rect(outline.x0, min(outline.y0, strip.y0), outline.x1, max(outline.y1, strip.y1))
+    if device.well:
+        box(cell, device.well, outline.x0 - WELL, outline.y0 - WELL, outline.x1 + WELL, outline.y1 + WELL)
+
+    sides = [(fingers[index - 1] if index > 0 else None, fingers[index] if index < count else None)
+             for index in range(count + 1)]
+    return Row(strips, sides, diffusion, bars, rails)
+
+
+# VCO_PAIR
+
+# A and B fingers share drains in pairs, in ABBA and its mirror BAAB, so both devices have
+# one centroid and the row maps A onto B about the cell's axis.
+PAIR_ORDER = "ABBABAAB"
+NMOS_WIDTH = 3.125  # 8 fingers, 25 um a side
+PMOS_WIDTH = 3.75  # 40 fingers, 150 um a side
+# A PMOS finger is 25 squares of 48 ohm poly. Contacted at both ends its distributed gate
+# resistance is 48 * 25 / 12 = 100 ohm, which with about 6 fF of gate gives 0.6 ps, 0.15% of
+# the 410 ps period at 2.44 GHz.
+LENGTH = 0.15
+TANK = 2.0  # met4, 30 mA rms at 90 C by the technology LEF, three times the tank's 9 mA
+CROSSING = 1.0  # half width of the met4 and met3 crossings on the axis
+FOOT = 1.0  # met3 under met4 where a crossing net changes layer
+VERTICAL = 0.8  # met3 straps across a row
+
+
+def pair_order(repeats):
+    pairs = PAIR_ORDER * repeats
+    return ". " + " ".join(letter * 2 for letter in pairs) + " ."
+
+
+def side_nets(x):
+    """Nets of (own, other) on the side of x: own is the one whose port is on that side."""
+    return ("tankp", "tankn") if x < 0 else ("tankn", "tankp")
+
+
+def drain_net(sides):
+    """Net of a strip inside a pair of fingers, None for a source."""
+    left, right = sides
+    if left is None or left != right:
+        return None
+    return "tankp" if left[0] == "A" else "tankn"
+
+
+def gate_net(letter):
+    return "tankn" if letter == "A" else "tankp"
+
+
+def route_row(cell, row, busses, rails, wires, reach, source_reach):
+    """Connect drains to their half's met2 busses and gates to their half's rails.
+
+    busses: (low, high) y ranges over the diffusion, the half's own net on the low one.
+    rails: per end, (near, far) y ranges, own net on the near one.
+    reach: |x| that the busses and rails run to. source_reach: y that the source straps run to.
+    """
+    diffusion = row.diffusion
+    for sign in (-1, 1):
+        own, other = side_nets(sign)
+        x0, x1 = sorted((sign * 0.2, sign * reach))
+        for pair in (busses, *rails.values()):
+            for net, (y0, y1) in zip((own, other), pair):
+                wires["met2"][net].append(box(cell, "met2", x0, y0, x1, y1))
+
+    # drains and sources
+    for strip, sides in zip(row.strips, row.sides):
+        net = drain_net(sides)
+        if net is None:
+            y0, y1 = sorted((diffusion.y1 if source_reach > diffusion.y1 else diffusion.y0, source_reach))
+            strap(cell, "met1", (strip - 0.13, y0, strip + 0.13, y1))
+            continue
+        own, _ = side_nets(strip)
+        low, high = busses
+        y0, y1 = low if net == own else high
+        area = Rect(strip - 0.13, y0, strip + 0.13, y1)
+        via_cuts(cell, "met1", area)
+
+    # gate stubs
+    for end, bars in row.bars.items():
+        near, far = rails[end]
+        for bar in bars:
+            if bar.pad is None:
+                continue
+            net = gate_net(bar.letter)
+            own, _ = side_nets(bar.x)
+            y0, y1 = near if net == own else far
+            x0, x1 = bar.pad.x0, bar.pad.x1
+            if end == "top":
+                strap(cell, "met1", (x0, bar.pad.y0, x1, y1), to="met2", at=(x0, y0, x1, y1))
+            else:
+                strap(cell, "met1", (x0, y0, x1, bar.pad.y1), to="met2", at=(x0, y0, x1, y1))
+
+
+def crossing(cell, wires, lower, upper, straight, diving, extent):
+    """Two met4 straps that swap y on the axis: straight stays on met4, diving passes under on met3.
+
+    lower and upper are y ranges. On the left, straight is on upper and diving on lower.
+    Each net reaches the cell's edge on its own side and stops short of the other side's port.
+    """
+    left, right = extent
+    step = CROSSING + 0.5 + FOOT
+    port_gap = TANK + 0.5
+    ends = {net: (left if side_nets(-1)[0] == net else left + port_gap,
+                  right if side_nets(1)[0] == net else right - port_gap) for net in (straight, diving)}
+
+    met4 = wires["met4"]
+    met4[straight] += [box(cell, "met4", ends[straight][0], upper[0], CROSSING, upper[1]),
+                       box(cell, "met4", -CROSSING, lower[0], CROSSING, upper[1]),
+                       box(cell, "met4", -CROSSING, lower[0], ends[straight][1], lower[1])]
+    met4[diving] += [box(cell, "met4", ends[diving][0], lower[0], -step + FOOT, lower[1]),
+                     box(cell, "met4", step - FOOT, upper[0], ends[diving][1], upper[1])]
+    box(cell, "met3", -step, lower[0], CROSSING, lower[1])
+    box(cell, "met3", -CROSSING, lower[0], CROSSING, upper[1])
+    box(cell, "met3", -CROSSING, upper[0], step, upper[1])
+    via_cuts(cell, "met3", Rect(-step, lower[0], -step + FOOT, lower[1]))
+    via_cuts(cell, "met3", Rect(step - FOOT, upper[0], step, upper[1]))
+
+
+def verticals(cell, wires, places, y0, y1):
+    """met3 straps at |x| in places, outermost first and own net first, with vias to every
+    met2 and met4 wire of their net that they cross."""
+    for sign in (-1, 1):
+        nets = side_nets(sign)
+        for index, place in enumerate(places):
+            net = nets[index % 2]
+            x = sign * place
+            wire = box(cell, "met3", x - VERTICAL / 2, y0, x + VERTICAL / 2, y1)
+            for metal, below in (("met2", "met2"), ("met4", "met3")):
+                for other in wires[metal][net]:
+                    area = wire.overlap(other)
+                    if area is not None:
+                        via_cuts(cell, below, area)
+
+
+def vco_pair():
+    cell = gdstk.Cell("vco_pair")
+    wires = {"met2": {"tankp": [], "tankn": []}, "met4": {"tankp": [], "tankn": []}}
+
+    # NMOS ROW
+    nmos_y = 3.0
+    nmos = mos_row(cell, "nfet_01v8_lvt", NMOS_WIDTH, LENGTH, pair_order(1), 0, nmos_y,
+                   gates=("top",), tap={"bottom": 1.55})
+    top = nmos.diffusion.y1
+    ntail = Rect(nmos.diffusion.x0, nmos_y - 1.15, nmos.diffusion.x1, nmos_y - 0.45)
+    strap(cell, "met1", ntail, to="met2")
+    route_row(cell, nmos, busses=((nmos_y + 0.15, nmos_y + 1.45), (nmos_y + 1.675, nmos_y + 2.975)),
+              rails={"top": ((top + 0.6, top + 1.1), (top + 1.35, top + 1.85))},
+              wires=wires, reach=7.5, source_reach=ntail.y0)
+
+    # PMOS ROW
+    pmos_y = nmos_y + 7.5
+    pmos = mos_row(cell, "pfet_01v8", PMOS_WIDTH, LENGTH, pair_order(5), 0, pmos_y,
+                   gates=("top", "bottom"), tap={"top": 2.3})
+    bottom, top_p = pmos.diffusion.y0, pmos.diffusion.y1
+    edge = pmos.diffusion.x1 + 0.15
+    route_row(cell, pmos, busses=((pmos_y + 0.15, pmos_y + 1.75), (pmos_y + 2.0, pmos_y + 3.6)),
+              rails={"top": ((top_p + 0.6, top_p + 1.1), (top_p + 1.35, top_p + 1.85)),
+                     "bottom": ((bottom - 1.1, bottom - 0.6), (bottom - 1.85, bottom - 1.35))},
+              wires=wires, reach=edge, source_reach=pmos.rails["top"].y1)
+
+    # TANK STRAPS
+    # The nets cross on the axis twice, each on met4 once, so the crossings cancel in the
+    # tank nodes' capacitance.
+    extent = (-edge - 0.6, edge + 0.6)
+    pmos_low, pmos_high = (bottom - 0.6, bottom + 1.4), (bottom + 1.9, bottom + 3.9)
+    nmos_low, nmos_high = (nmos_y - 0.6, nmos_y + 1.4), (nmos_y + 1.9, nmos_y + 3.9)
+    crossing(cell, wires, pmos_low, pmos_high, "tankp", "tankn", extent)
+    crossing(cell, wires, nmos_low, nmos_high, "tankn", "tankp", extent)
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
+        x = sign * (extent[1] - TANK / 2)
+        box(cell, "met4", x - TANK / 2, nmos_low[0], x + TANK / 2, pmos_high[1])
+        port(cell, "met4", net, x, (nmos_high[1] + pmos_low[0]) / 2)
+
+    verticals(cell, wires, [19.5, 17.2, 14.9, 12.6, 10.3, 8.0, 5.7, 3.4], bottom - 1.85, top_p + 1.85)
+    verticals(cell, wires, [7.0, 5.8, 4.6, 3.4], nmos_low[0], top + 1.85)
+
+    # SUPPLIES AND PORTS
+    rail = pmos.rails["top"]
+    middle = (rail.y0 + rail.y1) / 2
+    strap(cell, "met4", (extent[0], middle - TANK / 2, extent[1], middle + TANK / 2), to="met1",
+          at=(rail.x0, rail.y0, rail.x1, rail.y1))
+    port(cell, "met4", "vdd", 0, middle)
+    port(cell, "met2", "ntail", 0, (ntail.y0 + ntail.y1) / 2)
+    port(cell, "met1", "vss", 0, (nmos.rails["bottom"].y0 + nmos.rails["bottom"].y1) / 2)
+    return cell
+
+
+# MAIN
+
+CELLS = {"vco_pair": vco_pair}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 layout/core.py", description="Write the core cells' GDS.")
+    parser.add_argument("--output", type=Path, default=Path("build/gds"), help="folder for CELL.gds")
+    args = parser.parse_args(argv)
+
+    args.output.mkdir(parents=True, exist_ok=True)
+    for name in CELLS:
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(CELLS[name]())
+        library.write_gds(args.output / f"{name}.gds")
+        print(f"wrote {args.output / name}.gds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
