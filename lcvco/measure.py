@@ -446,15 +446,30 @@ def tuning_figures(folder):
     }
 
 
-def pair_figures(folder):
-    waves = read_wrdata(folder / "pair.dat", required=("time", "vdiff", "idiff"))
+def pair_admittance(path):
+    """Differential admittance of the pair over the last 10 cycles of its drive."""
+    waves = read_wrdata(path, required=("time", "vdiff", "idiff"))
     time = waves["time"]
     drive = oscillation(time, waves["vdiff"], cycles=10)
     admittance = fundamental_admittance(time, waves["vdiff"], waves["idiff"],
                                         drive.start, drive.end, drive.frequency)
+    return admittance, drive.frequency
+
+
+def pair_figures(folder):
+    admittance, frequency = pair_admittance(folder / "pair.dat")
     return {
-        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * drive.frequency),
+        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * frequency),
         "g_diff_us": 1e6 * admittance.real,
+    }
+
+
+def pair_conductance_figures(folder):
+    """The pair's conductance with its sign turned, so a pair that cancels loss reads above zero."""
+    admittance, frequency = pair_admittance(folder / "pair_conductance.dat")
+    return {
+        "g_negative_us": -1e6 * admittance.real,
+        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * frequency),
     }
 
 
@@ -631,6 +646,7 @@ BENCHES = {
     "bufferstart": bufferstart_figures,
     "function": function_figures,
     "pair": pair_figures,
+    "pair_conductance": pair_conductance_figures,
     "powerdown": powerdown_figures,
     "loopgain": loopgain_figures,
     "startup": startup_figures,

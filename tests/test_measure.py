@@ -433,14 +433,14 @@ def test_tuning_fails_on_a_silent_or_missing_run(tmp_path, damage):
 
 # PAIR ADMITTANCE
 
-def pair_record(folder, capacitance, conductance, frequency=2.44e9, amplitude=1.5):
+def pair_record(folder, capacitance, conductance, frequency=2.44e9, amplitude=1.5, name="pair.dat"):
     time = uneven_time(20 / frequency, shortest=1e-12, longest=3e-12)
     phase = 2 * math.pi * frequency * time
     vdiff = amplitude * np.sin(phase)
     # third harmonic in the current, which the fundamental must ignore
     idiff = (conductance * vdiff + capacitance * amplitude * 2 * math.pi * frequency * np.cos(phase)
              + 1e-4 * np.sin(3 * phase))
-    write_wrdata(folder / "pair.dat", {"time": time, "vdiff": vdiff, "idiff": idiff})
+    write_wrdata(folder / name, {"time": time, "vdiff": vdiff, "idiff": idiff})
 
 
 @pytest.mark.parametrize("capacitance, conductance", [(100e-15, 100e-6), (140e-15, -430e-6)])
@@ -464,6 +464,30 @@ def test_pair_fails_on_a_missing_current(tmp_path):
     result = run_measure("pair", tmp_path)
     assert result.returncode != 0
     assert "no vector idiff" in result.stderr
+
+
+@pytest.mark.parametrize("conductance, expected", [(-600e-6, 600), (250e-6, -250)])
+def test_pair_conductance_turns_the_sign(tmp_path, conductance, expected):
+    pair_record(tmp_path, 250e-15, conductance, amplitude=0.3, name="pair_conductance.dat")
+    figures = figures_of(run_measure("pair_conductance", tmp_path))
+    assert figures["g_negative_us"] == pytest.approx(expected, rel=2e-3)
+    assert figures["c_diff_ff"] == pytest.approx(250, rel=2e-3)
+
+
+def test_pair_conductance_fails_on_a_missing_or_garbled_record(tmp_path):
+    result = run_measure("pair_conductance", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+    pair_record(tmp_path, 250e-15, -600e-6, amplitude=0.3, name="pair_conductance.dat")
+    path = tmp_path / "pair_conductance.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_measure("pair_conductance", tmp_path)
+    assert result.returncode != 0
+    assert "non-numeric" in result.stderr
+    assert result.stdout == ""
 
 
 # LOOP GAIN FROM AN AC RECORD
