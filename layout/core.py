@@ -271,6 +271,8 @@ def mos_row(cell, kind, width, length, order, x, y, gates=("top",), tap=None):
 # A and B fingers share drains in pairs, in ABBA and its mirror BAAB, so both devices have
 # one centroid and the row maps A onto B about the cell's axis.
 PAIR_ORDER = "ABBABAAB"
+DRAINS = {"A": "tankp", "B": "tankn"}
+GATES = {"A": "tankn", "B": "tankp"}
 NMOS_WIDTH = 3.125  # 8 fingers, 25 um a side
 PMOS_WIDTH = 3.75  # 40 fingers, 150 um a side
 # A PMOS finger is 25 squares of 48 ohm poly. Contacted at both ends its distributed gate
@@ -280,7 +282,7 @@ LENGTH = 0.15
 TANK = 2.0  # met4, 30 mA rms at 90 C by the technology LEF, three times the tank's 9 mA
 CROSSING = 1.0  # half width of the met4 and met3 crossings on the axis
 FOOT = 1.0  # met3 under met4 where a crossing net changes layer
-VERTICAL = 0.8  # met3 straps across a row
+VERTICAL = 0.5  # met3 straps across a row
 
 
 def pair_order(repeats):
@@ -298,19 +300,16 @@ def drain_net(sides):
     left, right = sides
     if left is None or left != right:
         return None
-    return "tankp" if left[0] == "A" else "tankn"
+    return DRAINS[left[0]]
 
 
-def gate_net(letter):
-    return "tankn" if letter == "A" else "tankp"
-
-
-def route_row(cell, row, busses, rails, wires, reach, source_reach):
+def route_row(cell, row, busses, rails, wires, reach, source_reach, gates):
     """Connect drains to their half's met2 busses and gates to their half's rails.
 
     busses: (low, high) y ranges over the diffusion, the half's own net on the low one.
     rails: per end, (near, far) y ranges, own net on the near one.
     reach: |x| that the busses and rails run to. source_reach: y that the source straps run to.
+    gates: the net of each device's gate.
     """
     diffusion = row.diffusion
     for sign in (-1, 1):
@@ -339,7 +338,7 @@ def route_row(cell, row, busses, rails, wires, reach, source_reach):
         for bar in bars:
             if bar.pad is None:
                 continue
-            net = gate_net(bar.letter)
+            net = gates[bar.letter]
             own, _ = side_nets(bar.x)
             y0, y1 = near if net == own else far
             x0, x1 = bar.pad.x0, bar.pad.x1
@@ -401,9 +400,9 @@ def vco_pair():
     top = nmos.diffusion.y1
     ntail = Rect(nmos.diffusion.x0, nmos_y - 1.15, nmos.diffusion.x1, nmos_y - 0.45)
     strap(cell, "met1", ntail, to="met2")
-    route_row(cell, nmos, busses=((nmos_y + 0.15, nmos_y + 1.45), (nmos_y + 1.675, nmos_y + 2.975)),
-              rails={"top": ((top + 0.6, top + 1.1), (top + 1.35, top + 1.85))},
-              wires=wires, reach=7.5, source_reach=ntail.y0)
+    route_row(cell, nmos, busses=((nmos_y + 0.15, nmos_y + 1.15), (nmos_y + 1.975, nmos_y + 2.975)),
+              rails={"top": ((top + 0.6, top + 0.95), (top + 1.5, top + 1.85))},
+              wires=wires, reach=7.5, source_reach=ntail.y0, gates=GATES)
 
     # PMOS ROW
     pmos_y = nmos_y + 7.5
@@ -411,17 +410,17 @@ def vco_pair():
                    gates=("top", "bottom"), tap={"top": 2.3})
     bottom, top_p = pmos.diffusion.y0, pmos.diffusion.y1
     edge = pmos.diffusion.x1 + 0.15
-    route_row(cell, pmos, busses=((pmos_y + 0.15, pmos_y + 1.75), (pmos_y + 2.0, pmos_y + 3.6)),
-              rails={"top": ((top_p + 0.6, top_p + 1.1), (top_p + 1.35, top_p + 1.85)),
-                     "bottom": ((bottom - 1.1, bottom - 0.6), (bottom - 1.85, bottom - 1.35))},
-              wires=wires, reach=edge, source_reach=pmos.rails["top"].y1)
+    route_row(cell, pmos, busses=((pmos_y + 0.15, pmos_y + 1.4), (pmos_y + 2.35, pmos_y + 3.6)),
+              rails={"top": ((top_p + 0.6, top_p + 0.95), (top_p + 1.5, top_p + 1.85)),
+                     "bottom": ((bottom - 0.95, bottom - 0.6), (bottom - 1.85, bottom - 1.5))},
+              wires=wires, reach=edge, source_reach=pmos.rails["top"].y1, gates=GATES)
 
     # TANK STRAPS
     # The nets cross on the axis twice, each on met4 once, so the crossings cancel in the
     # tank nodes' capacitance.
     extent = (-edge - 0.6, edge + 0.6)
-    pmos_low, pmos_high = (bottom - 0.6, bottom + 1.4), (bottom + 1.9, bottom + 3.9)
-    nmos_low, nmos_high = (nmos_y - 0.6, nmos_y + 1.4), (nmos_y + 1.9, nmos_y + 3.9)
+    pmos_low, pmos_high = (bottom - 1.0, bottom + 0.5), (bottom + 3.25, bottom + 4.75)
+    nmos_low, nmos_high = (nmos_y - 1.0, nmos_y + 0.5), (nmos_y + 2.9, nmos_y + 4.4)
     crossing(cell, wires, pmos_low, pmos_high, "tankp", "tankn", extent)
     crossing(cell, wires, nmos_low, nmos_high, "tankn", "tankp", extent)
     for sign, net in ((-1, "tankp"), (1, "tankn")):
