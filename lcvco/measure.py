@@ -478,15 +478,30 @@ def tuning_figures(folder):
     }
 
 
-def pair_figures(folder):
-    waves = read_wrdata(folder / "pair.dat", required=("time", "vdiff", "idiff"))
+def pair_admittance(path):
+    """Differential admittance of the pair over the last 10 cycles of its drive."""
+    waves = read_wrdata(path, required=("time", "vdiff", "idiff"))
     time = waves["time"]
     drive = oscillation(time, waves["vdiff"], cycles=10)
     admittance = fundamental_admittance(time, waves["vdiff"], waves["idiff"],
                                         drive.start, drive.end, drive.frequency)
+    return admittance, drive.frequency
+
+
+def pair_figures(folder):
+    admittance, frequency = pair_admittance(folder / "pair.dat")
     return {
-        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * drive.frequency),
+        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * frequency),
         "g_diff_us": 1e6 * admittance.real,
+    }
+
+
+def pair_conductance_figures(folder):
+    """The pair's conductance with its sign turned, so a pair that cancels loss reads above zero."""
+    admittance, frequency = pair_admittance(folder / "pair_conductance.dat")
+    return {
+        "g_negative_us": -1e6 * admittance.real,
+        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * frequency),
     }
 
 
@@ -622,14 +637,41 @@ def bufferstart_figures(folder):
     return {"bias_settle_ns": 1e9 * delay}
 
 
+MIRROR_RATIO = 4.5
+MIRROR_VDS = 0.35   # V, just below the tail's mean drain voltage at slow_cold, the lowest corner
+
+
+def mirror_ratio(vds, tail, reference, at):
+    """Tail current over the reference current at the drain voltage at."""
+    vds, tail, reference = _samples(vds, tail, reference)
+    if not vds[0] <= at <= vds[-1]:
+        raise MeasurementError(f"drain voltage {at} V is outside the sweep")
+    if np.any(reference <= 0):
+        raise MeasurementError("the reference current must flow into iref throughout the sweep")
+    return float(np.interp(at, vds, tail / reference))
+
+
+def mirror_figures(folder):
+    """vdrain holds the tail's drain, so the tail current leaves it as a negative branch current."""
+    sweep = read_wrdata(folder / "mirror.dat", required=("v-sweep", "vdrain#branch", "viref#branch"))
+    ratio = mirror_ratio(sweep["v-sweep"], -sweep["vdrain#branch"], sweep["viref#branch"], MIRROR_VDS)
+    return {
+        "ratio": ratio,
+        "ratio_error_pct": 100 * abs(ratio / MIRROR_RATIO - 1),
+        "tail_ua": 1e6 * float(np.interp(MIRROR_VDS, sweep["v-sweep"], -sweep["vdrain#branch"])),
+    }
+
+
 BENCHES = {
     "bank_cap": bank_cap_figures,
     "buffer": buffer_figures,
     "bufferstart": bufferstart_figures,
     "function": function_figures,
     "pair": pair_figures,
+    "pair_conductance": pair_conductance_figures,
     "powerdown": powerdown_figures,
     "loopgain": loopgain_figures,
+    "mirror": mirror_figures,
     "startup": startup_figures,
     "varactor": varactor_figures,
     "tuning": tuning_figures,

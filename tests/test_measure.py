@@ -506,14 +506,14 @@ def test_tuning_fails_on_a_missing_or_garbled_switch_node(tmp_path, damage, mess
 
 # PAIR ADMITTANCE
 
-def pair_record(folder, capacitance, conductance, frequency=2.44e9, amplitude=1.5):
+def pair_record(folder, capacitance, conductance, frequency=2.44e9, amplitude=1.5, name="pair.dat"):
     time = uneven_time(20 / frequency, shortest=1e-12, longest=3e-12)
     phase = 2 * math.pi * frequency * time
     vdiff = amplitude * np.sin(phase)
     # third harmonic in the current, which the fundamental must ignore
     idiff = (conductance * vdiff + capacitance * amplitude * 2 * math.pi * frequency * np.cos(phase)
              + 1e-4 * np.sin(3 * phase))
-    write_wrdata(folder / "pair.dat", {"time": time, "vdiff": vdiff, "idiff": idiff})
+    write_wrdata(folder / name, {"time": time, "vdiff": vdiff, "idiff": idiff})
 
 
 @pytest.mark.parametrize("capacitance, conductance", [(100e-15, 100e-6), (140e-15, -430e-6)])
@@ -537,6 +537,30 @@ def test_pair_fails_on_a_missing_current(tmp_path):
     result = run_measure("pair", tmp_path)
     assert result.returncode != 0
     assert "no vector idiff" in result.stderr
+
+
+@pytest.mark.parametrize("conductance, expected", [(-600e-6, 600), (250e-6, -250)])
+def test_pair_conductance_turns_the_sign(tmp_path, conductance, expected):
+    pair_record(tmp_path, 250e-15, conductance, amplitude=0.3, name="pair_conductance.dat")
+    figures = figures_of(run_measure("pair_conductance", tmp_path))
+    assert figures["g_negative_us"] == pytest.approx(expected, rel=2e-3)
+    assert figures["c_diff_ff"] == pytest.approx(250, rel=2e-3)
+
+
+def test_pair_conductance_fails_on_a_missing_or_garbled_record(tmp_path):
+    result = run_measure("pair_conductance", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+    pair_record(tmp_path, 250e-15, -600e-6, amplitude=0.3, name="pair_conductance.dat")
+    path = tmp_path / "pair_conductance.dat"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_measure("pair_conductance", tmp_path)
+    assert result.returncode != 0
+    assert "non-numeric" in result.stderr
+    assert result.stdout == ""
 
 
 # LOOP GAIN FROM AN AC RECORD
@@ -786,3 +810,40 @@ def test_powerdown_fails_on_a_missing_output(tmp_path):
     result = run_measure("powerdown", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
     assert "outp" in result.stderr
+
+
+# TAIL MIRROR
+
+def mirror_record(path, reference=100e-6, ratio=4.2, knee=0.15):
+    """A tail that rises linearly to its ratio at the knee and is flat beyond it."""
+    vds = np.linspace(0, 0.9, 91)
+    tail = ratio * reference * np.minimum(vds / knee, 1.0)
+    write_wrdata(path, {"v-sweep": vds, "vdrain#branch": -tail, "viref#branch": np.full_like(vds, reference)})
+
+
+def test_mirror_ratio_at_the_working_drain_voltage(tmp_path):
+    mirror_record(tmp_path / "mirror.dat", ratio=4.2)
+    figures = figures_of(run_measure("mirror", tmp_path))
+    assert figures["ratio"] == pytest.approx(4.2, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(100 * 0.3 / 4.5, rel=1e-6)
+    assert figures["tail_ua"] == pytest.approx(420, rel=1e-6)
+
+
+def test_mirror_ratio_on_the_triode_side_and_above_the_ratio(tmp_path):
+    # A knee above the working voltage reads 0.35/0.5 of the ratio, and a high ratio an error of the same size.
+    mirror_record(tmp_path / "mirror.dat", ratio=5.0, knee=0.5)
+    assert figures_of(run_measure("mirror", tmp_path))["ratio"] == pytest.approx(3.5, rel=1e-6)
+    mirror_record(tmp_path / "mirror.dat", ratio=4.8)
+    assert figures_of(run_measure("mirror", tmp_path))["ratio_error_pct"] == pytest.approx(100 / 15, rel=1e-6)
+
+
+def test_mirror_fails_on_a_reversed_reference_or_a_missing_record(tmp_path):
+    mirror_record(tmp_path / "mirror.dat", reference=-100e-6)
+    result = run_measure("mirror", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "reference" in result.stderr
+    (tmp_path / "mirror.dat").write_text(" v-sweep vdrain#branch viref#branch\n 0.0 x 1e-4\n")
+    result = run_measure("mirror", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    result = run_measure("mirror", tmp_path / "absent")
+    assert result.returncode != 0 and result.stdout == ""
