@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SECTIONS := 10
 
-.PHONY: all tank tank-check gmid layout test typical crossings signoff plots clean
+.PHONY: all tank tank-check gmid layout test typical crossings signoff plots layout-plots clean
 
 all: tank-check test
 
@@ -43,6 +43,11 @@ signoff: tank-check
 plots:
 	test -n "$(RUN)" || { echo 'set RUN, for example RUN="signoff run signoff/vco.toml, commit abc1234"'; exit 1; }
 	$(PYTHON) -m lcvco.plots --run build/signoff/vco/spec --label "$(RUN)" --output doc/plots
+
+# The label names the commit, so draw from a clean tree.
+layout-plots: layout
+	git diff --quiet HEAD -- layout || { echo 'layout/ has uncommitted changes'; exit 1; }
+	$(PYTHON) -m lcvco.plots --layout build/gds --label "layout/core.py at commit $$(git rev-parse --short HEAD)" --output doc/plots
 
 clean:
 	rm -rf build

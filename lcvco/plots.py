@@ -7,6 +7,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+import gdstk  # noqa: E402
+from matplotlib.patches import Polygon  # noqa: E402
 
 from lcvco import measure  # noqa: E402
 
@@ -93,6 +95,52 @@ def plot_startup(run, label, path):
     save(figure, path, label)
 
 
+# DRAWN CELLS
+
+LAYOUT_LAYERS = {  # GDS layer and datatype: name, colour, drawn from the bottom up
+    (65, 20): ("diff", "tab:green"),
+    (66, 20): ("poly", "tab:red"),
+    (67, 20): ("li", "tab:purple"),
+    (68, 20): ("met1", "tab:blue"),
+    (69, 20): ("met2", "tab:pink"),
+    (70, 20): ("met3", "tab:cyan"),
+    (89, 44): ("capm", "tab:brown"),
+    (71, 20): ("met4", "tab:orange"),
+}
+
+
+def plot_layout(gds, label, path):
+    try:
+        library = gdstk.read_gds(str(gds))
+    except (OSError, RuntimeError) as error:
+        raise PlotError(f"cannot read {gds}: {error}") from None
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise PlotError(f"{gds} holds {len(tops)} top cells, expected one")
+    cell = tops[0]
+    polygons = cell.get_polygons()
+    if not polygons:
+        raise PlotError(f"{gds} has no polygons")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    width = 7.0
+    figure, axes = plt.subplots(figsize=(width, max(2.0, width * (y1 - y0) / (x1 - x0)) + 0.6))
+    for key, (name, colour) in LAYOUT_LAYERS.items():
+        shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == key]
+        for index, points in enumerate(shapes):
+            axes.add_patch(Polygon(points, closed=True, facecolor=colour, edgecolor=colour, alpha=0.35,
+                                   linewidth=0.2, label=name if index == 0 else None))
+    for text in cell.labels:
+        axes.text(*text.origin, text.text, fontsize=7, ha="center", va="center")
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} um x {y1 - y0:.1f} um", fontsize=10)
+    save(figure, path, label)
+
+
 def save(figure, path, label):
     figure.text(0.01, 0.01, label, fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -100,6 +148,8 @@ def save(figure, path, label):
     figure.savefig(path, dpi=90, metadata={"Software": "lcvco/plots.py", "Description": text})
     plt.close(figure)
 
+
+DRAWN_CELLS = ("vco_pair", "vco_tail", "vco_bank")
 
 PLOTS = {
     "tuning_bands.png": plot_bands,
@@ -110,15 +160,23 @@ PLOTS = {
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet figures from a sign-off run folder")
-    parser.add_argument("--run", required=True, help="folder holding BENCH/CORNER, such as build/signoff/vco/spec")
-    parser.add_argument("--label", required=True, help="the run that made the waveforms, printed on each figure")
+    parser.add_argument("--run", help="folder holding BENCH/CORNER, such as build/signoff/vco/spec")
+    parser.add_argument("--layout", help="folder holding the drawn cells' CELL.gds, drawn instead of the run")
+    parser.add_argument("--label", required=True, help="the run or commit that made the input, printed on each figure")
     parser.add_argument("--output", required=True)
     options = parser.parse_args(arguments)
     if not options.label.strip():
         parser.error("--label must name the run")
+    if (options.run is None) == (options.layout is None):
+        parser.error("give exactly one of --run and --layout")
     output = Path(options.output)
     output.mkdir(parents=True, exist_ok=True)
     try:
+        if options.layout:
+            for cell in DRAWN_CELLS:
+                plot_layout(Path(options.layout) / f"{cell}.gds", options.label, output / f"{cell}.png")
+                print(f"wrote {output / cell}.png")
+            return 0
         for name, plot in PLOTS.items():
             plot(options.run, options.label, output / name)
             print(f"wrote {output / name}")
