@@ -40,7 +40,7 @@ signoff: tank-check
 
 # DATASHEET FIGURES
 # RUN must name the run that filled build/signoff/vco/spec, because every figure prints it.
-plots:
+plots: layout-plots
 	test -n "$(RUN)" || { echo 'set RUN, for example RUN="signoff run signoff/vco.toml, commit abc1234"'; exit 1; }
 	$(PYTHON) -m lcvco.plots --run build/signoff/vco/spec --label "$(RUN)" --output doc/plots
 
