@@ -165,3 +165,68 @@ not guarantee a divider clock. The function_corners row holds the clock itself. 
 power-up or the buffer's duty cycle under mismatch. After en falls the supply current decays
 over tens of nanoseconds, because nbias discharges only through the reference diode. No
 requirement bounds this.
+
+Review of the drawn core and the model
+--------------------------------------
+
+Once the first cut met every row on the schematic, the plan for the drawn core and the
+behavioural model went to one reviewer with the specification, the plan and the first cut's
+cells and benches. The reviewer read the typical whole-circuit waveform and ran no
+simulation. Its findings are below. L3 is closed by the drawn core. L1, L2, L4 and L5 belong to
+the behavioural model and stay open until it is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The top cell puts 30 fF from each tank node to ground that no block run contains. A
+       model without it reads 1.4% high at code 111 and 1.8% high at code 000.
+     - serious
+     - The model reads every element of the top cell from cells/vco.spice rather than a typed
+       copy.
+     - Open. A model test that fails when a top-cell capacitor is left out, and row
+       model_agreement at every corner, come with the model.
+   * - L2
+     - The block benches hold the tank at an assumed common mode (0.61 vdd), about 0.1 V below
+       the whole circuit at typical and 0.24 V below it at fast_hot. The pair then sinks
+       current into the drive, and the pair's and varactor's capacitances move by 0.5% to
+       0.8% of frequency in opposite directions.
+     - serious
+     - The model's pair run drives differentially with a floating common mode and reads the
+       mean tank voltage, and the other blocks are driven at that level. The bank row now
+       comes from the whole circuit.
+     - Project row bank_switch_swing from the tuning runs of the whole circuit (CI). The rest is
+       open until the model bench prints its common mode beside the whole circuit's.
+   * - L3
+     - The fault pair_gates_on_drains patched the pair's schematic alone. Once the pair is
+       drawn, its rows simulate the unchanged layout, LVS compares it with the patched
+       schematic, and the fault is no longer caught.
+     - serious
+     - The fault now patches layout/core.py and cells/vco_pair.spice together and rebuilds the
+       GDS (``build = "make layout"``). The layout fault is a separate entry that patches the
+       script alone.
+     - The faults check of ``signoff run signoff/vco.toml`` with the pair drawn (CI), and the
+       faults check of ``signoff run signoff/vco_tail.toml`` for tail_drains_swapped (CI).
+   * - L4
+     - A noise factor read at the balanced point counts each pair device at its small-signal
+       gm, so F - 1 comes out near gamma times the loop gain, and it misses the tail noise
+       that the pair commutates into the tank near 2f0.
+     - moderate
+     - The estimate counts the pair at the averaged conductance that cancels the tank loss and
+       adds the tail's noise near 2f0. Q is the loaded one-port differential Q.
+     - Open. A model test against a value worked by hand, and pn_1mhz_dbc printed as an
+       estimate, come with the model.
+   * - L5
+     - Fundamental admittances from sine drives miss the pull-down of frequency by the tank's
+       harmonic currents, about 0.2% at typical.
+     - moderate
+     - The model corrects f0 with the pair's harmonic currents at 3f0, 5f0 and 7f0 and prints
+       the correction.
+     - Open. Row model_agreement at every corner, and the correction printed by the model
+       bench, come with the model.
