@@ -30,10 +30,10 @@ test:
 typical:
 	signoff sim signoff/vco.toml function --corner typical
 
-# Low MIM capacitance with slow devices sets the lowest frequency, high with fast the highest.
+# The passive crossings are sign-off corners, so this runs the band at them alone.
 crossings:
-	signoff sim benches/crossings.toml tuning --corner slow_cold_caplow
-	signoff sim benches/crossings.toml tuning --corner fast_hot_caphigh
+	signoff sim signoff/vco.toml tuning --corner slow_cold_rclow
+	signoff sim signoff/vco.toml tuning --corner fast_hot_rchigh
 
 signoff: tank-check
 	signoff run signoff/vco.toml
