@@ -27,7 +27,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE CIRCUIT AT TYPICAL
-typical:
+typical: layout
 	signoff sim signoff/vco.toml function --corner typical
 
 # Low MIM capacitance with slow devices sets the lowest frequency, high with fast the highest.
@@ -35,7 +35,7 @@ crossings:
 	signoff sim benches/crossings.toml tuning --corner slow_cold_caplow
 	signoff sim benches/crossings.toml tuning --corner fast_hot_caphigh
 
-signoff: tank-check
+signoff: tank-check layout
 	signoff run signoff/vco.toml
 
 # DATASHEET FIGURES

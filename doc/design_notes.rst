@@ -98,3 +98,21 @@ Reference starved at slow_cold
   The pin voltages and the settling come from a deck on the fixture that was not committed,
   and the function figures from ``signoff sim signoff/vco.toml function --corner slow_cold``
   on commit 4eb76d9.
+
+Band pulled down by the drawn pair's wiring
+-------------------------------------------
+
+- Seen: with the first drawing of the pair in the whole circuit, the function bench gave
+  f_mid_ghz of 2.219 at typical against 2.442 on the schematic, below the 2.36 GHz limit.
+  The pair_conductance bench read 248.5 fF of differential capacitance on the extracted pair
+  against 147.9 fF on the schematic.
+- Cause: Magic extracted 80.4 fF between tankp and tankn and about 66 fF from each to the
+  other nets. The mutual part counts in full across the tank. Most of it came from met2 busses
+  and gate rails 0.25 um apart along the 40 um PMOS row, and from 2 um met4 straps 0.5 um apart
+  that lay over the other net's busses and met3 straps.
+- Fix so far: the busses and rails are 0.55 um to 0.95 um apart, the met4 straps are 1.5 um
+  wide and 2.25 um apart, and the met3 straps are 0.5 um wide. The mutual capacitance fell to
+  62.1 fF and the pair's differential capacitance to 229.6 fF. The function bench gives
+  2.256 GHz at typical (``signoff sim signoff/vco.toml function --corner typical`` on commit
+  02e74af), so function_typical still fails. The band has to be recentred, either with less
+  fixed capacitance in the bank or with a pair drawing of lower mutual capacitance.

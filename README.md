@@ -7,8 +7,9 @@ fine tuning. An inverter buffer on each tank node drives one divider input. The 
 2.36 GHz to 2.52 GHz at every corner, before trim, from less than 4 mA.
 
 The coils have no model in the kit, so each is a distributed ladder of 10 sections written by a
-Python generator. The circuit is simulated as schematics with junction areas and estimated wire
-loads. The core has not been drawn yet.
+Python generator. The cross-coupled pair is drawn by a gdstk script (`make layout`), and the
+whole-circuit benches simulate its extracted netlist. The other cells are simulated as schematics
+with junction areas and estimated wire loads.
 
 ```
                         vdd
@@ -55,8 +56,10 @@ because the behavioural model is not written. signoff/pending lists every open i
 
 ## Getting started
 
-Run the whole circuit at typical, which prints the frequency (f_mid_ghz), the differential tank
-swing (tank_swing_vpp) and the total current (total_ma):
+The pair's GDS is built into build/gds and never committed, so `make layout` must run before
+any sign-off command. Run the whole circuit at typical, which builds the GDS first and prints
+the frequency (f_mid_ghz), the differential tank swing (tank_swing_vpp) and the total current
+(total_ma):
 
     make typical
 
@@ -87,6 +90,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/
 | cells | one SPICE subcircuit a file, the top cell vco and the generated coil ladder vco_tank |
 | benches | ngspice decks, the fixture that loads and drives the top cell |
 | lcvco | ladder generator, gm/ID sweep and lookup, measurements read from the benches' waveforms |
+| layout | the gdstk script that draws the core cells into build/gds |
 | tables | gm/ID tables of the devices at the three corners, written by `make gmid` |
 | signoff | the sign-off configuration, the locked limits and the open items |
 | tests | pytest tests and the planted faults |
@@ -99,6 +103,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/
 | ngspice 45 | every bench and the gm/ID sweep |
 | sky130A under $PDK_ROOT | device models (sky130_fd_pr) and the divider flip-flop (sky130_fd_sc_hd) |
 | Python 3.11 with numpy and pytest | ladder generator, measurements, tests |
+| gdstk | the core layout |
 | GNU make, patch, git | build targets, planted faults |
 | signoff | the project's sign-off; only SIGNOFF PASS is signed off |
 | matplotlib | only for `make plots`, which redraws the PNG figures in doc/ |
