@@ -158,6 +158,12 @@ def port(cell, metal, text, x, y):
 
 # MOSFET ROW
 
+def strip_contact(cell, x, y0, y1):
+    """met1 over a source or drain strip from y0 to y1, with its mcons."""
+    cuts(cell, "mcon", Rect(x - LICON / 2, y0, x + LICON / 2, y1), LICON, 0.19, (0, 0.06))
+    return box(cell, "met1", x - 0.13, y0, x + 0.13, y1)
+
+
 def fingers_of(order):
     """Split a finger order such as '. AA BB .' into (letter, group) per finger.
 
@@ -172,12 +178,13 @@ def fingers_of(order):
     return fingers
 
 
-def mos_row(cell, kind, width, length, order, x, y, gates=("top",), tap=None):
+def mos_row(cell, kind, width, length, order, x, y, gates=("top",), tap=None, strip_metal=True):
     """Draw a row of fingers centred on x with its diffusion starting at y.
 
     gates names the ends whose poly is contacted. tap maps an end to a gap: a tap strip of the
     body's polarity that far past that end of the diffusion, with a met1 rail over it.
-    A dummy's gate is tied by li to its outer diffusion.
+    A dummy's gate is tied by li to its outer diffusion. With strip_metal false the source and
+    drain strips stop at li, and the caller puts met1 only where it needs it (strip_contact).
     """
     device = DEVICES[kind]
     fingers = fingers_of(order)
@@ -197,8 +204,8 @@ def mos_row(cell, kind, width, length, order, x, y, gates=("top",), tap=None):
         column = Rect(strip - LICON / 2, y, strip + LICON / 2, top)
         cuts(cell, "licon", column, LICON, LICON, (0, 0.08))
         box(cell, "li", *column)
-        cuts(cell, "mcon", column, LICON, 0.19, (0, 0.06))
-        box(cell, "met1", strip - 0.13, y, strip + 0.13, top)
+        if strip_metal:
+            strip_contact(cell, strip, y, top)
 
     # gates and their bars
     bottom_end = y - (BAR_GAP if "bottom" in gates else ENDCAP)
@@ -279,10 +286,23 @@ PMOS_WIDTH = 3.75  # 40 fingers, 150 um a side
 # resistance is 48 * 25 / 12 = 100 ohm, which with about 6 fF of gate gives 0.6 ps, 0.15% of
 # the 410 ps period at 2.44 GHz.
 LENGTH = 0.15
-TANK = 2.0  # met4, 30 mA rms at 90 C by the technology LEF, three times the tank's 9 mA
-CROSSING = 1.0  # half width of the met4 and met3 crossings on the axis
-FOOT = 1.0  # met3 under met4 where a crossing net changes layer
-VERTICAL = 0.5  # met3 straps across a row
+
+# The tank's circulating current flows between the coils and the capacitors. The pair's
+# drains carry only the commutated 0.45 mA tail current, so its wires are narrow and only the
+# ports are wide.
+BUS = 0.34  # met2 drain bus, twice the 0.16 um that 0.45 mA needs at 2.8 mA/um
+WIRE = 0.26  # met2 links and crossings, which carry the same current
+THIN = 0.14  # met2 to the gates, which carry only their own charge
+PAD = Rect(-0.16, -0.145, 0.16, 0.145)  # via from a gate pad to met2, about its centre
+STACK = Rect(-0.185, -0.165, 0.185, 0.165)  # via stack up to met3
+TANK = 2.0  # met4 port landing, 30 mA rms at 90 C by the technology LEF, three times the tank's 9 mA
+SUPPLY = 1.2  # met4 vdd strap
+# A drain strip has met1 only under its bus and where a jumper lands, and a source strip only
+# at its rail's end. Along the rest the strips are li alone, which keeps them off the tank
+# nets' capacitance. At 20 uA a strip the li drops well under 10 mV.
+SOURCE_CONTACT = 0.5
+EDGE_BAND = (0.05, 0.38)  # jumper landings, measured in from the diffusion's end
+MIDDLE_BUS = 0.58  # PMOS bus, in from the diffusion's end
 
 
 def pair_order(repeats):
@@ -303,140 +323,204 @@ def drain_net(sides):
     return DRAINS[left[0]]
 
 
-def route_row(cell, row, busses, rails, wires, reach, source_reach, gates):
-    """Connect drains to their half's met2 busses and gates to their half's rails.
+def centred(x, y, area=STACK):
+    return Rect(x + area.x0, y + area.y0, x + area.x1, y + area.y1)
 
-    busses: (low, high) y ranges over the diffusion, the half's own net on the low one.
-    rails: per end, (near, far) y ranges, own net on the near one.
-    reach: |x| that the busses and rails run to. source_reach: y that the source straps run to.
-    gates: the net of each device's gate.
+
+def middle_band(row):
+    diffusion = row.diffusion
+    return centred(0, (diffusion.y0 + diffusion.y1) / 2)[1::2]
+
+
+def pad_stack(cell, bar, metal):
+    area = centred(bar.x, (bar.pad.y0 + bar.pad.y1) / 2, STACK if metal == "met3" else PAD)
+    strap(cell, "met1", area, to=metal)
+    return area
+
+
+def plan_columns(row, pads, reserved, directs=0):
+    """Give every pad of one end and half a source strip to climb, and a jumper its drain.
+
+    pads: (bar, net, jumps) from the axis outward. A stub may climb either beside its pad, a
+    jumper only on the side of a neighbouring drain of its net. Two nets never share a strip,
+    and reserved holds strips already taken. Up to directs stubs with no strip left may drop
+    straight to their bus on met3 (column None). The outer choice is tried first, so mirrored
+    halves get mirrored plans. Returns None where no plan exists.
+    """
+    if not pads:
+        return []
+    (bar, net, jumps), rest = pads[0], pads[1:]
+    pitch = row.strips[1] - row.strips[0]
+    nets = {round(strip, 3): drain_net(sides) for strip, sides in zip(row.strips, row.sides)}
+    outward = -1 if bar.x < 0 else 1
+    for direction in (outward, -outward):
+        column = round(bar.x + direction * pitch, 3)
+        target = round(bar.x + 2 * direction * pitch, 3)
+        if abs(column) < pitch / 2 or nets.get(column, "drain") is not None:
+            continue
+        if jumps and nets.get(target) != net:
+            continue
+        if reserved.get(column, net) != net:
+            continue
+        plan = plan_columns(row, rest, {**reserved, column: net}, directs)
+        if plan is not None:
+            return [(bar, net, column, target if jumps else None)] + plan
+    if not jumps and directs > 0:
+        plan = plan_columns(row, rest, reserved, directs - 1)
+        if plan is not None:
+            return [(bar, net, None, None)] + plan
+    return None
+
+
+def route_row(cell, row, busses, reach, source_reach, gates, jumpers, reserved=None):
+    """Wire a row's drains to its met2 busses and its gate pads to their nets.
+
+    busses maps "own" and "other" to y ranges. The busses run from 0.3 um off the axis to
+    |x| = reach. A gate pad at the end nearer its net's bus is tied to that bus by a stub. With
+    jumpers set, a pad at the far end is tied on met2 to a neighbouring drain of its net, and
+    every stub and jumper climbs over a source strip beside its pad, so that neither passes
+    over the other net. Without jumpers the stubs drop straight to the bus and a far pad
+    reaches its net only through the poly. reserved maps |x| of source strips that links
+    take to their end and net.
     """
     diffusion = row.diffusion
+    lower = min(busses, key=lambda role: busses[role][0])
     for sign in (-1, 1):
-        own, other = side_nets(sign)
-        x0, x1 = sorted((sign * 0.2, sign * reach))
-        for pair in (busses, *rails.values()):
-            for net, (y0, y1) in zip((own, other), pair):
-                wires["met2"][net].append(box(cell, "met2", x0, y0, x1, y1))
+        x0, x1 = sorted((sign * 0.3, sign * reach))
+        for y0, y1 in busses.values():
+            box(cell, "met2", x0, y0, x1, y1)
 
     # drains and sources
     for strip, sides in zip(row.strips, row.sides):
         net = drain_net(sides)
         if net is None:
-            y0, y1 = sorted((diffusion.y1 if source_reach > diffusion.y1 else diffusion.y0, source_reach))
-            strap(cell, "met1", (strip - 0.13, y0, strip + 0.13, y1))
+            if source_reach > diffusion.y1:
+                strip_contact(cell, strip, diffusion.y1 - SOURCE_CONTACT, diffusion.y1)
+                box(cell, "met1", strip - 0.13, diffusion.y1, strip + 0.13, source_reach)
+            else:
+                strip_contact(cell, strip, diffusion.y0, diffusion.y0 + SOURCE_CONTACT)
+                box(cell, "met1", strip - 0.13, source_reach, strip + 0.13, diffusion.y0)
             continue
-        own, _ = side_nets(strip)
-        low, high = busses
-        y0, y1 = low if net == own else high
-        area = Rect(strip - 0.13, y0, strip + 0.13, y1)
-        via_cuts(cell, "met1", area)
+        y0, y1 = busses["own" if net == side_nets(strip)[0] else "other"]
+        via_cuts(cell, "met1", strip_contact(cell, strip, y0, y1))
 
-    # gate stubs
+    # gate pads
+    thin = THIN / 2
     for end, bars in row.bars.items():
-        near, far = rails[end]
+        if end == "bottom":
+            band = (diffusion.y0 + EDGE_BAND[0], diffusion.y0 + EDGE_BAND[1])
+        else:
+            band = (diffusion.y1 - EDGE_BAND[1], diffusion.y1 - EDGE_BAND[0])
+        pads = []
         for bar in bars:
             if bar.pad is None:
                 continue
             net = gates[bar.letter]
-            own, _ = side_nets(bar.x)
-            y0, y1 = near if net == own else far
-            x0, x1 = bar.pad.x0, bar.pad.x1
-            if end == "top":
-                strap(cell, "met1", (x0, bar.pad.y0, x1, y1), to="met2", at=(x0, y0, x1, y1))
-            else:
-                strap(cell, "met1", (x0, y0, x1, bar.pad.y1), to="met2", at=(x0, y0, x1, y1))
+            role = "own" if net == side_nets(bar.x)[0] else "other"
+            near = (role == lower) == (end == "bottom")
+            if not jumpers:
+                if near:
+                    stack = pad_stack(cell, bar, "met2")
+                    y0, y1 = busses[role]
+                    box(cell, "met2", bar.x - thin, min(stack.y0, y0), bar.x + thin, max(stack.y1, y1))
+                continue
+            pads.append((bar, net, not near))
+        if not jumpers:
+            continue
+
+        for sign in (-1, 1):
+            side = sorted((pad for pad in pads if pad[0].x * sign > 0), key=lambda pad: abs(pad[0].x))
+            taken = {sign * x: net for (at, x), net in (reserved or {}).items() if at == end}
+            plan = next(filter(None, (plan_columns(row, side, taken, directs) for directs in range(len(side) + 1))),
+                        None)
+            if plan is None:
+                raise ValueError(f"no column plan for the {end} pads of the row at y = {diffusion.y0}")
+            for bar, net, column, target in plan:
+                y0, y1 = busses["own" if net == side_nets(bar.x)[0] else "other"]
+                if column is None:
+                    stack = pad_stack(cell, bar, "met3")
+                    landing = Rect(stack.x0, y0 - 0.03, stack.x1, y1 + 0.03)
+                    box(cell, "met2", *landing)
+                    box(cell, "met3", stack.x0, min(stack.y0, landing.y0), stack.x1, max(stack.y1, landing.y1))
+                    via_cuts(cell, "met2", landing)
+                    continue
+                centre = pad_stack(cell, bar, "met2")
+                centre = (centre.y0 + centre.y1) / 2
+                box(cell, "met2", min(bar.x, column) - thin, centre - thin, max(bar.x, column) + thin, centre + thin)
+                if target is not None:
+                    y0, y1 = band
+                    middle = (y0 + y1) / 2
+                    box(cell, "met2", min(column, target) - thin, middle - thin, max(column, target) + thin,
+                        middle + thin)
+                    box(cell, "met2", target + PAD.x0, middle + PAD.y0, target + PAD.x1, middle + PAD.y1)
+                    via_cuts(cell, "met1", strip_contact(cell, target, y0, y1))
+                    y0 = y1 = middle
+                box(cell, "met2", column - thin, min(centre, y0), column + thin, max(centre, y1))
 
 
-def crossing(cell, wires, lower, upper, straight, diving, extent):
-    """Two met4 straps that swap y on the axis: straight stays on met4, diving passes under on met3.
+def axis_crossing(cell, low, high, middle, step):
+    """Join the halves of both nets, whose busses swap between low and high at the axis.
 
-    lower and upper are y ranges. On the left, straight is on upper and diving on lower.
-    Each net reaches the cell's edge on its own side and stops short of the other side's port.
+    The net that is low on the left climbs along the axis on met2. The other comes down at
+    x = -step and +step and crosses over it on met3 at middle.
     """
-    left, right = extent
-    step = CROSSING + 0.5 + FOOT
-    port_gap = TANK + 0.5
-    ends = {net: (left if side_nets(-1)[0] == net else left + port_gap,
-                  right if side_nets(1)[0] == net else right - port_gap) for net in (straight, diving)}
-
-    met4 = wires["met4"]
-    met4[straight] += [box(cell, "met4", ends[straight][0], upper[0], CROSSING, upper[1]),
-                       box(cell, "met4", -CROSSING, lower[0], CROSSING, upper[1]),
-                       box(cell, "met4", -CROSSING, lower[0], ends[straight][1], lower[1])]
-    met4[diving] += [box(cell, "met4", ends[diving][0], lower[0], -step + FOOT, lower[1]),
-                     box(cell, "met4", step - FOOT, upper[0], ends[diving][1], upper[1])]
-    box(cell, "met3", -step, lower[0], CROSSING, lower[1])
-    box(cell, "met3", -CROSSING, lower[0], CROSSING, upper[1])
-    box(cell, "met3", -CROSSING, upper[0], step, upper[1])
-    via_cuts(cell, "met3", Rect(-step, lower[0], -step + FOOT, lower[1]))
-    via_cuts(cell, "met3", Rect(step - FOOT, upper[0], step, upper[1]))
-
-
-def verticals(cell, wires, places, y0, y1):
-    """met3 straps at |x| in places, outermost first and own net first, with vias to every
-    met2 and met4 wire of their net that they cross."""
-    for sign in (-1, 1):
-        nets = side_nets(sign)
-        for index, place in enumerate(places):
-            net = nets[index % 2]
-            x = sign * place
-            wire = box(cell, "met3", x - VERTICAL / 2, y0, x + VERTICAL / 2, y1)
-            for metal, below in (("met2", "met2"), ("met4", "met3")):
-                for other in wires[metal][net]:
-                    area = wire.overlap(other)
-                    if area is not None:
-                        via_cuts(cell, below, area)
+    half = WIRE / 2
+    box(cell, "met2", -0.3, low[0], half, low[1])
+    box(cell, "met2", -half, low[0], half, high[1])
+    box(cell, "met2", -half, high[0], 0.3, high[1])
+    for x, (y0, y1) in ((-step, high), (step, low)):
+        box(cell, "met2", x - half, min(y0, middle[0]), x + half, max(y1, middle[1]))
+        strap(cell, "met2", (x + STACK.x0, middle[0], x + STACK.x1, middle[1]), to="met3")
+    box(cell, "met3", -step + STACK.x0, middle[0], step + STACK.x1, middle[1])
 
 
 def vco_pair():
     cell = gdstk.Cell("vco_pair")
-    wires = {"met2": {"tankp": [], "tankn": []}, "met4": {"tankp": [], "tankn": []}}
+    pitch = LENGTH + CONTACTED
 
     # NMOS ROW
+    # Each half ties a gate at the end beside its net's bus and leaves the other end to the
+    # poly, so every nfet finger is contacted at one end as in a single-bar row.
     nmos_y = 3.0
     nmos = mos_row(cell, "nfet_01v8_lvt", NMOS_WIDTH, LENGTH, pair_order(1), 0, nmos_y,
-                   gates=("top",), tap={"bottom": 1.55})
-    top = nmos.diffusion.y1
-    ntail = Rect(nmos.diffusion.x0, nmos_y - 1.15, nmos.diffusion.x1, nmos_y - 0.45)
+                   gates=("top", "bottom"), tap={"bottom": 1.7}, strip_metal=False)
+    top_n = nmos.diffusion.y1
+    ntail = Rect(nmos.diffusion.x0, nmos_y - 1.45, nmos.diffusion.x1, nmos_y - 0.7)
     strap(cell, "met1", ntail, to="met2")
-    route_row(cell, nmos, busses=((nmos_y + 0.15, nmos_y + 1.15), (nmos_y + 1.975, nmos_y + 2.975)),
-              rails={"top": ((top + 0.6, top + 0.95), (top + 1.5, top + 1.85))},
-              wires=wires, reach=7.5, source_reach=ntail.y0, gates=GATES)
+    nmos_busses = {"own": (top_n - 0.05 - BUS, top_n - 0.05), "other": (nmos_y + 0.05, nmos_y + 0.05 + BUS)}
+    route_row(cell, nmos, nmos_busses, reach=nmos.diffusion.x1, source_reach=ntail.y0, gates=GATES,
+              jumpers=False)
+    axis_crossing(cell, nmos_busses["other"], nmos_busses["own"], middle_band(nmos), 2 * pitch)
 
     # PMOS ROW
-    pmos_y = nmos_y + 7.5
+    pmos_y = top_n + 1.6
     pmos = mos_row(cell, "pfet_01v8", PMOS_WIDTH, LENGTH, pair_order(5), 0, pmos_y,
-                   gates=("top", "bottom"), tap={"top": 2.3})
-    bottom, top_p = pmos.diffusion.y0, pmos.diffusion.y1
-    edge = pmos.diffusion.x1 + 0.15
-    route_row(cell, pmos, busses=((pmos_y + 0.15, pmos_y + 1.4), (pmos_y + 2.35, pmos_y + 3.6)),
-              rails={"top": ((top_p + 0.6, top_p + 0.95), (top_p + 1.5, top_p + 1.85)),
-                     "bottom": ((bottom - 0.95, bottom - 0.6), (bottom - 1.85, bottom - 1.5))},
-              wires=wires, reach=edge, source_reach=pmos.rails["top"].y1, gates=GATES)
+                   gates=("top", "bottom"), tap={"top": 1.6}, strip_metal=False)
+    top_p = pmos.diffusion.y1
+    link = round(4 * pitch, 3)
+    pmos_busses = {"own": (pmos_y + MIDDLE_BUS, pmos_y + MIDDLE_BUS + BUS),
+                   "other": (top_p - MIDDLE_BUS - BUS, top_p - MIDDLE_BUS)}
+    route_row(cell, pmos, pmos_busses, reach=pmos.diffusion.x1, source_reach=pmos.rails["top"].y1,
+              gates=GATES, jumpers=True, reserved={("bottom", -link): "tankp", ("bottom", link): "tankp"})
+    axis_crossing(cell, pmos_busses["own"], pmos_busses["other"], middle_band(pmos), 2 * pitch)
 
-    # TANK STRAPS
-    # The nets cross on the axis twice, each on met4 once, so the crossings cancel in the
-    # tank nodes' capacitance.
-    extent = (-edge - 0.6, edge + 0.6)
-    pmos_low, pmos_high = (bottom - 1.0, bottom + 0.5), (bottom + 3.25, bottom + 4.75)
-    nmos_low, nmos_high = (nmos_y - 1.0, nmos_y + 0.5), (nmos_y + 2.9, nmos_y + 4.4)
-    crossing(cell, wires, pmos_low, pmos_high, "tankp", "tankn", extent)
-    crossing(cell, wires, nmos_low, nmos_high, "tankn", "tankp", extent)
-    for sign, net in ((-1, "tankp"), (1, "tankn")):
-        x = sign * (extent[1] - TANK / 2)
-        box(cell, "met4", x - TANK / 2, nmos_low[0], x + TANK / 2, pmos_high[1])
-        port(cell, "met4", net, x, (nmos_high[1] + pmos_low[0]) / 2)
+    # LINKS AND PORTS
+    # Each link climbs over the source strip between the two middle B or A groups of its half.
+    for sign in (-1, 1):
+        x = sign * link
+        box(cell, "met2", x - WIRE / 2, nmos_busses["own"][0], x + WIRE / 2, pmos_busses["own"][1])
+        y0, y1 = pmos_busses["own"]
+        centre_x, centre_y = sign * (pmos.diffusion.x1 + 0.5 + TANK / 2), (y0 + y1) / 2
+        x0, x1 = sorted((sign * pmos.diffusion.x1, centre_x))
+        box(cell, "met2", x0, y0, x1, y1)
+        strap(cell, "met4", centred(centre_x, centre_y, Rect(-TANK / 2, -TANK / 2, TANK / 2, TANK / 2)),
+              to="met2", at=centred(centre_x, centre_y, Rect(-0.3, -0.3, 0.3, 0.3)))
+        port(cell, "met4", side_nets(sign)[0], centre_x, centre_y)
 
-    verticals(cell, wires, [19.5, 17.2, 14.9, 12.6, 10.3, 8.0, 5.7, 3.4], bottom - 1.85, top_p + 1.85)
-    verticals(cell, wires, [7.0, 5.8, 4.6, 3.4], nmos_low[0], top + 1.85)
-
-    # SUPPLIES AND PORTS
+    # SUPPLIES
     rail = pmos.rails["top"]
-    middle = (rail.y0 + rail.y1) / 2
-    strap(cell, "met4", (extent[0], middle - TANK / 2, extent[1], middle + TANK / 2), to="met1",
-          at=(rail.x0, rail.y0, rail.x1, rail.y1))
-    port(cell, "met4", "vdd", 0, middle)
+    strap(cell, "met4", (rail.x0, rail.y0, rail.x1, rail.y0 + SUPPLY), to="met1", at=rail)
+    port(cell, "met4", "vdd", 0, rail.y0 + SUPPLY / 2)
     port(cell, "met2", "ntail", 0, (ntail.y0 + ntail.y1) / 2)
     port(cell, "met1", "vss", 0, (nmos.rails["bottom"].y0 + nmos.rails["bottom"].y1) / 2)
     return cell
