@@ -501,7 +501,7 @@ def vco_pair():
     pmos_busses = {"own": (pmos_y + MIDDLE_BUS, pmos_y + MIDDLE_BUS + BUS),
                    "other": (top_p - MIDDLE_BUS - BUS, top_p - MIDDLE_BUS)}
     route_row(cell, pmos, pmos_busses, reach=pmos.diffusion.x1, source_reach=pmos.rails["top"].y1,
-              gates=GATES, jumpers=True, reserved={("bottom", -link): "tankp", ("bottom", link): "tankp"})
+              gates=GATES, jumpers=True, reserved={("bottom", sign * link): side_nets(sign)[0] for sign in (-1, 1)})
     axis_crossing(cell, pmos_busses["own"], pmos_busses["other"], middle_band(pmos), 2 * pitch)
 
     # LINKS AND PORTS
