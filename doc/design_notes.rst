@@ -110,9 +110,45 @@ Band pulled down by the drawn pair's wiring
   other nets. The mutual part counts in full across the tank. Most of it came from met2 busses
   and gate rails 0.25 um apart along the 40 um PMOS row, and from 2 um met4 straps 0.5 um apart
   that lay over the other net's busses and met3 straps.
-- Fix so far: the busses and rails are 0.55 um to 0.95 um apart, the met4 straps are 1.5 um
-  wide and 2.25 um apart, and the met3 straps are 0.5 um wide. The mutual capacitance fell to
-  62.1 fF and the pair's differential capacitance to 229.6 fF. The function bench gives
-  2.256 GHz at typical (``signoff sim signoff/vco.toml function --corner typical`` on commit
-  02e74af), so function_typical still fails. The band has to be recentred, either with less
-  fixed capacitance in the bank or with a pair drawing of lower mutual capacitance.
+- First fix: the busses and rails were parted to 0.55 um to 0.95 um, the met4 straps made
+  1.5 um wide and 2.25 um apart, and the met3 straps 0.5 um wide. On commit 02e74af the pair
+  still held 62.1 fF between tankp and tankn, 50.5 fF from each to vdd, 7.7 fF to vss and
+  6.3 fF to 6.8 fF to ntail, and read 229.6 fF differential. The function bench gave
+  2.256 GHz at typical.
+- Second cause: every wire still ran the full row. Each net had a bus and two gate rails
+  along the PMOS row, met3 straps crossed the other net's rails, met4 tank straps ran over
+  both rows, and met1 covered every source and drain strip beside the gates and the vdd strips.
+  The tank's circulating current does not pass through the pair, so none of those widths were
+  needed.
+- Fix: each half of a row now has one 0.34 um met2 bus per net over its diffusion, and the
+  two nets' busses change sides at the axis in one small met2 and met3 crossing per row.
+  A gate pad at the end beside its net's bus is tied to it by a 0.14 um stub, and the far
+  pad of a PMOS gate by a 0.14 um met2 jumper to the neighbouring drain of its net. In the
+  PMOS row the stubs and jumpers climb over source strips, and no strip carries two nets.
+  Only the top stub of the group next to the axis in each half drops straight to its bus on
+  met3. The NMOS gates now have a bar at both ends and are tied only at the end beside their
+  bus, so they are still contacted at one end. The strips are li except under the busses and
+  at the sources' rail end. A 2 um met4 landing at each end of the cell is the only wide tank
+  metal. The pair now holds 23.5 fF between tankp and tankn, 22.7 fF
+  from each to vdd, 3.7 fF to vss and 3.4 fF to ntail (53.3 fF and 53.2 fF in all on tankp
+  and tankn). It reads 173.1 fF differential at typical and takes 599.5 um2.
+
+The figures after the fix come from commit 3069741:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+   * - ``signoff run signoff/vco_pair.toml``
+     - SIGNOFF PASS, 122.0 fF of wiring, c_diff_ff 173.1 at typical
+   * - ``signoff sim signoff/vco.toml function --corner typical``
+     - f_mid_ghz 2.378
+   * - ``signoff sim signoff/vco.toml loopgain --corner slow_cold``
+     - loop_gain 2.86 to 3.10 over 40 mismatch samples
+
+The band now meets the 2.36 GHz limit at typical with 18 MHz to spare, and its centre still
+sits 64 MHz below the schematic's. An extraction of the two rows with no wiring and every
+gate pad labelled by its net (a deck that was not committed) gave 9.4 fF between tankp and
+tankn, so most of what remains is the devices' own gate to drain fringe and the jumpers at
+the far gate ends.
