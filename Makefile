@@ -27,7 +27,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # WHOLE CIRCUIT AT TYPICAL
-typical:
+typical: layout
 	signoff sim signoff/vco.toml function --corner typical
 
 # The passive crossings are sign-off corners, so this runs the band at them alone.
@@ -35,7 +35,7 @@ crossings:
 	signoff sim signoff/vco.toml tuning --corner slow_cold_rclow
 	signoff sim signoff/vco.toml tuning --corner fast_hot_rchigh
 
-signoff: tank-check
+signoff: tank-check layout
 	signoff run signoff/vco.toml
 
 # DATASHEET FIGURES
