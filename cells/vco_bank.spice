@@ -4,11 +4,11 @@
 * c0 is the capm top plate and c1 the met3 bottom plate. The bottom plate faces the switch node,
 * so its substrate capacitance is shorted by an on switch and sits behind the MIM in an off unit,
 * and adds neither capacitance nor substrate loss directly to the tank. The kit model carries
-* no bottom-plate capacitance, so it is estimated at the end of this cell.
+* no bottom-plate capacitance, which the extraction of the drawn bank gives.
 
 * FIXED PAIR
-* 2 x 28 fF at 2.00 fF/um2 on 3.75 um x 3.75 um centres the band at typical with the pair's 182 fF
-* and the twelve-finger varactor.
+* 2 x 28 fF at 2.00 fF/um2 and 0.19 fF/um on 3.6 um x 3.6 um centred the band at typical on the schematics,
+* with the pair's 182 fF and the twelve-finger varactor.
 * The two caps face opposite ways, so each tank node carries one bottom plate.
 xfixed_a tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 xfixed_b tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
@@ -86,16 +86,4 @@ xpull2_n4 sn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xhold2_p4 tankp b2_inv sp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold2_n4 tankn b2_inv sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* BOTTOM-PLATE ESTIMATES
-* The kit's MIM model has no met3 to substrate capacitance. A 4 x 4 um capm on met3 with 0.14 um of
-* enclosure, at 12.37 aF/um2 and 40.99 aF/um of edge (the kit's Magic extraction rules), gives 0.93 fF a
-* plate. They stand in until the bank is drawn and extracted.
-cplate_fixed_a tankn vss 0.93f
-cplate_fixed_b tankp vss 0.93f
-cplate_sp0 sp0 vss 0.93f
-cplate_sn0 sn0 vss 0.93f
-cplate_sp1 sp1 vss 1.86f
-cplate_sn1 sn1 vss 1.86f
-cplate_sp2 sp2 vss 3.72f
-cplate_sn2 sn2 vss 3.72f
 .ends vco_bank
