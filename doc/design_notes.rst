@@ -116,3 +116,20 @@ Band pulled down by the drawn pair's wiring
   2.256 GHz at typical (``signoff sim signoff/vco.toml function --corner typical`` on commit
   02e74af), so function_typical still fails. The band has to be recentred, either with less
   fixed capacitance in the bank or with a pair drawing of lower mutual capacitance.
+
+Bank Q under 40 at slow_cold
+----------------------------
+
+- Seen: with the fixed MIM pair at 3.6 um, the bank_cap bench gave q111 of 39.5 at slow_cold on
+  the schematic with its bottom-plate estimates, below the 40 of bank_q111
+  (``signoff sim signoff/vco_bank.toml bank_cap --corner slow_cold --schematic`` on commit
+  0d41c06). The first drawn bank gave 37.9 at slow_cold and 43.4 at typical on its extracted
+  netlist (the same command without ``--schematic`` on commit 6936497).
+- Cause: with less fixed capacitance, more of the bank's capacitance at code 111 sits behind
+  the switches. The extraction adds 2.2 fF to 2.7 fF from the tank node to the bottom plate of
+  every unit, of which 1.5 fF is the fringe between the plates that Magic gives a lone MIM. That
+  capacitance is in parallel with the MIM, so its current also flows in the switch. At
+  slow_cold the switch's gate has 1.62 V against a VTH of 0.79 V for nfet_01v8.
+- Fix: the switch is now nfet_01v8_lvt of the same size (VTH 0.68 V at slow_cold). The extracted
+  bank gives q111 of 41.7 at slow_cold, 45.6 at typical and 52.7 at fast_hot. Its code-000
+  capacitance falls by 0.7 fF to 1.2 fF and its step changes by under 0.2 fF.

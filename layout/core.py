@@ -498,7 +498,7 @@ def vco_bank():
     rails = []
     for index, bit in enumerate(BITS):
         y = index * pitch
-        switch = mos_row(cell, "nfet_01v8", SWITCH, LENGTH, "S", 0, y + 1.0, gates=("top",), tap={"bottom": 0.45})
+        switch = mos_row(cell, "nfet_01v8_lvt", SWITCH, LENGTH, "S", 0, y + 1.0, gates=("top",), tap={"bottom": 0.45})
         rail = box(cell, "met1", -GROUND - 0.25, switch.rails["bottom"].y0, GROUND + 0.25, switch.rails["bottom"].y1)
         rails.append(rail)
 
