@@ -7,9 +7,9 @@ fine tuning. An inverter buffer on each tank node drives one divider input. The 
 2.36 GHz to 2.52 GHz at every corner, before trim, from less than 4 mA.
 
 The coils have no model in the kit, so each is a distributed ladder of 10 sections written by a
-Python generator. The cross-coupled pair is drawn by a gdstk script (`make layout`), and the
-whole-circuit benches simulate its extracted netlist. The other cells are simulated as schematics
-with junction areas and estimated wire loads.
+Python generator. The cross-coupled pair and the capacitor bank are drawn by a gdstk script
+(`make layout`), and the whole-circuit benches simulate their extracted netlists. The other cells
+are simulated as schematics with junction areas and estimated wire loads.
 
 ```
                         vdd
@@ -56,10 +56,10 @@ because the behavioural model is not written. signoff/pending lists every open i
 
 ## Getting started
 
-The pair's GDS is built into build/gds and never committed, so `make layout` must run before
-any sign-off command. Run the whole circuit at typical, which builds the GDS first and prints
-the frequency (f_mid_ghz), the differential tank swing (tank_swing_vpp) and the total current
-(total_ma):
+The GDS of the drawn cells is built into build/gds and never committed, so `make layout` must
+run before any sign-off command. Run the whole circuit at typical, which builds the GDS first
+and prints the frequency (f_mid_ghz), the differential tank swing (tank_swing_vpp) and the
+total current (total_ma):
 
     make typical
 
