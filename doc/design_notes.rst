@@ -121,15 +121,32 @@ Bank Q under 40 at slow_cold
 ----------------------------
 
 - Seen: with the fixed MIM pair at 3.6 um, the bank_cap bench gave q111 of 39.5 at slow_cold on
-  the schematic with its bottom-plate estimates, below the 40 of bank_q111
-  (``signoff sim signoff/vco_bank.toml bank_cap --corner slow_cold --schematic`` on commit
-  0d41c06). The first drawn bank gave 37.9 at slow_cold and 43.4 at typical on its extracted
-  netlist (the same command without ``--schematic`` on commit 6936497).
+  the schematic with its bottom-plate estimates, below the 40 of bank_q111 (``signoff sim
+  signoff/vco_bank.toml bank_cap --corner slow_cold --schematic`` on commit 0d41c06). The first
+  drawn bank gave 37.9 at slow_cold and 43.4 at typical on its extracted netlist (the same
+  command without ``--schematic`` on commit 6936497).
 - Cause: with less fixed capacitance, more of the bank's capacitance at code 111 sits behind
   the switches. The extraction adds 2.2 fF to 2.7 fF from the tank node to the bottom plate of
-  every unit, of which 1.5 fF is the fringe between the plates that Magic gives a lone MIM. That
-  capacitance is in parallel with the MIM, so its current also flows in the switch. At
-  slow_cold the switch's gate has 1.62 V against a VTH of 0.79 V for nfet_01v8.
-- Fix: the switch is now nfet_01v8_lvt of the same size (VTH 0.68 V at slow_cold). The extracted
-  bank gives q111 of 41.7 at slow_cold, 45.6 at typical and 52.7 at fast_hot. Its code-000
-  capacitance falls by 0.7 fF to 1.2 fF and its step changes by under 0.2 fF.
+  every unit, of which 1.5 fF is the fringe between the plates that Magic gives a lone 4 um
+  MIM. That capacitance is in parallel with the MIM, so its current also flows in the switch.
+  At slow_cold the switch's gate has 1.62 V against a VTH of 0.79 V for nfet_01v8.
+- Fix: the switch is now nfet_01v8_lvt of the same size (VTH 0.68 V at slow_cold). The
+  extracted bank gives q111 of 41.7 at slow_cold, 45.6 at typical and 52.7 at fast_hot on
+  commit 59c7cc1. Its code-000 capacitance falls by 0.7 fF to 1.2 fF and its step changes by
+  under 0.2 fF.
+
+Band pulled further down by the drawn bank
+------------------------------------------
+
+- Seen: with the bank drawn as well as the pair, the function bench gives f_mid_ghz of 2.230 at
+  typical, against 2.269 with the bank's schematic (the same configuration without the bank's
+  cell entry), and the tuning bench covers 2.070 GHz to 2.340 GHz at typical, so tuning_high
+  fails too (``signoff sim signoff/vco.toml function --corner typical`` and ``signoff sim
+  signoff/vco.toml tuning --corner typical`` on commit e160c8d).
+- Cause: the bank_cap bench reads 93.4 fF at code 000 and 196.0 fF at code 111 on the extracted
+  bank at typical, against 71.1 fF and 177.7 fF on its schematic. Each tank node has 10.8 fF of
+  wiring to ground and 3.7 fF to the other, Magic gives a 4 um MIM 1.5 fF between its plates,
+  and each switch node has 2.7 fF to 3.0 fF to ground for every unit, against the 0.93 fF a
+  plate that the schematic used to estimate.
+- Fix so far: none in the bank. The fixed pair is left at 3.6 um until it is trimmed on the
+  extracted whole circuit.

@@ -463,14 +463,14 @@ def vco_pair():
 
 UNIT_MIM = 4.0  # w = l of a switched unit, which the 15 fF step sets
 FIXED_MIM = 3.6  # w = l of the fixed pair, which the band centre sets
-BITS = (2, 2, 2, 2, 1, 1, 0)  # bit of each unit row from the bottom, rows of a bit share a bottom plate
+BITS = (2, 2, 2, 2, 1, 1, 0)  # bit of each unit row from the bottom, rows of one bit share a bottom plate
 LINES = {"b2": -2.0, "b2_inv": -1.2, "b1": -0.4, "b1_inv": 0.4, "b0": 1.2, "b0_inv": 2.0}  # met3
 LINE = 0.4
 SWITCH = 6.0  # one finger, so the switch maps onto itself about the axis with sp and sn swapped
 MINIMUM = 0.42  # pull-downs, holds and the inverters' nfets
 INVERTER_P = 0.84
 ROW = 8.4
-INNER = 6.0  # |x| of the units' capm edge, 1.34 um past the met3 of the hold's tank contact
+INNER = 6.0  # |x| of the units' capm edge, over 1.34 um from the met3 of the hold's tank contact
 SIDE = 2.6  # |x| of the pull-down and hold column
 GROUND = 3.6  # |x| of the vss met1 column
 ISLAND = (4.1, 4.6)  # |x| of the hold's via stack to the met4 top plate
@@ -498,9 +498,10 @@ def vco_bank():
     rails = []
     for index, bit in enumerate(BITS):
         y = index * pitch
-        switch = mos_row(cell, "nfet_01v8_lvt", SWITCH, LENGTH, "S", 0, y + 1.0, gates=("top",), tap={"bottom": 0.45})
-        rail = box(cell, "met1", -GROUND - 0.25, switch.rails["bottom"].y0, GROUND + 0.25, switch.rails["bottom"].y1)
-        rails.append(rail)
+        switch = mos_row(cell, "nfet_01v8_lvt", SWITCH, LENGTH, "S", 0, y + 1.0, gates=("top",),
+                         tap={"bottom": 0.45})
+        tap = switch.rails["bottom"]
+        rails.append(box(cell, "met1", -GROUND - 0.25, tap.y0, GROUND + 0.25, tap.y1))
 
         # gate wires
         high = box(cell, "met2", -SIDE - 0.2, y + 7.6, SIDE + 0.2, y + 8.0)
@@ -571,7 +572,8 @@ def vco_bank():
         left, right = LINES[f"b{bit}"], LINES[f"b{bit}_inv"]
         x = (left + right) / 2
         nmos = mos_row(cell, "nfet_01v8", MINIMUM, LENGTH, "N", x, -0.73, gates=("bottom",))
-        pmos = mos_row(cell, "pfet_01v8", INVERTER_P, LENGTH, "P", x, -2.85, gates=("top",), tap={"bottom": 0.45})
+        pmos = mos_row(cell, "pfet_01v8", INVERTER_P, LENGTH, "P", x, -2.85, gates=("top",),
+                       tap={"bottom": 0.45})
         source, drain = nmos.strips
         box(cell, "met1", source - 0.13, nmos.diffusion.y1, source + 0.13, rails[0].y0 + 0.1)
         supply = pmos.rails["bottom"]
