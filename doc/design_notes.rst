@@ -174,11 +174,12 @@ Bank Q under 40 at slow_cold
 Band pulled further down by the drawn bank
 ------------------------------------------
 
-- Seen: with the bank drawn as well as the pair, the function bench gives f_mid_ghz of 2.230 at
-  typical, against 2.269 with the bank's schematic (the same configuration without the bank's
-  cell entry), and the tuning bench covers 2.070 GHz to 2.340 GHz at typical, so tuning_high
-  fails too (``signoff sim signoff/vco.toml function --corner typical`` and ``signoff sim
-  signoff/vco.toml tuning --corner typical`` on commit e160c8d).
+- Seen: with the bank drawn as well as the rewired pair, the function bench gives f_mid_ghz of
+  2.347 at typical, against 2.393 with the bank's schematic (the same configuration without the
+  bank's cell entry), so function_typical fails by 13 MHz. The tuning bench covers 2.163 GHz to
+  2.476 GHz at typical, so tuning_high fails too (``signoff sim signoff/vco.toml function
+  --corner typical`` and ``signoff sim signoff/vco.toml tuning --corner typical`` on commit
+  08481d6).
 - Cause: the bank_cap bench reads 93.4 fF at code 000 and 196.0 fF at code 111 on the extracted
   bank at typical, against 71.1 fF and 177.7 fF on its schematic. Each tank node has 10.8 fF of
   wiring to ground and 3.7 fF to the other, Magic gives a 4 um MIM 1.5 fF between its plates,
