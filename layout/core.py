@@ -624,7 +624,7 @@ def vco_tail():
 # VCO_BANK
 
 UNIT_MIM = 4.0  # w = l of a switched unit, which the 15 fF step sets
-FIXED_MIM = 3.6  # w = l of the fixed pair, which the band centre sets
+FIXED_MIM = 1.9  # w = l of the fixed pair, trimmed on the extracted core to centre the band
 BITS = (2, 2, 2, 2, 1, 1, 0)  # bit of each unit row from the bottom, rows of one bit share a bottom plate
 LINES = {"b2": -2.0, "b2_inv": -1.2, "b1": -0.4, "b1_inv": 0.4, "b0": 1.2, "b0_inv": 2.0}  # met3
 LINE = 0.4
@@ -716,7 +716,9 @@ def vco_bank():
         y0, y1 = middle + band[0], middle + band[1]
         box(cell, "met3", *between(sign * (column - FIXED_MIM / 2 - MIM_PLATE), -sign * reach, y0, y1))
         y0, y1 = middle - band[1], middle - band[0]
-        box(cell, "met4", *between(top.x0 if sign > 0 else top.x1, sign * (reach - 0.8), y0, y1))
+        # The stub runs to the plate's centre, because a small plate meets the band over less than
+        # the 0.3 um met4 width.
+        box(cell, "met4", *between(sign * column, sign * (reach - 0.8), y0, y1))
         via_cuts(cell, "met3", between(sign * reach, sign * (reach - 0.8), y0, y1))
         box(cell, "met4", *between(top.x1 if sign > 0 else top.x0, sign * edge, top.y0, top.y1))
 

@@ -604,6 +604,7 @@ def bank_cap_figures(folder):
             figures["q000"] = quality[-1]
         if code == "111":
             figures["q111"] = quality[-1]
+            figures["g111_us"] = 1e6 * admittance.real[-1]
             figures[f"q111_{frequency[0] / 1e6:.0f}mhz"] = quality[0]
     steps = np.diff(capacitances)
     figures.update({

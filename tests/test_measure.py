@@ -777,6 +777,8 @@ def test_bank_cap_figures(tmp_path, odd_step):
     assert figures["step_min_ff"] == pytest.approx(12, rel=1e-3)
     assert figures["step_max_ff"] == pytest.approx(18, rel=1e-3)
     assert figures["q111"] == pytest.approx(50, rel=1e-4)
+    # 2 pi 2.44 GHz 193 fF / 50
+    assert figures["g111_us"] == pytest.approx(59.18, rel=1e-3)
     assert figures["tank_load_pa"] == pytest.approx(15, rel=1e-3)
 
 
