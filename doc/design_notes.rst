@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note below is a failure that a bench or a table showed during the first cut, with its
-cause and the fix that is now in the cells or benches.
+Each note below is a failure that a bench, a table or a sign-off check showed during the first
+cut or the drawn core, with its cause and the fix that is now in the cells, the layout script or
+the benches.
 
 Tail mirror ratio lost to DIBL
 ------------------------------
@@ -223,5 +224,70 @@ Band pulled further down by the drawn bank
   wiring to ground and 3.7 fF to the other, Magic gives a 4 um MIM 1.5 fF between its plates,
   and each switch node has 2.7 fF to 3.0 fF to ground for every unit, against the 0.93 fF a
   plate that the schematic used to estimate.
-- Fix so far: none in the bank. The fixed pair is left at 3.6 um until it is trimmed on the
-  extracted whole circuit.
+- Fix: the fixed pair is trimmed on the extracted whole circuit, in the schematic and in
+  layout/core.py (FIXED_MIM) together. On commit 4d1d74f, with the pair, tail and bank drawn,
+  the function bench gave 2.347 GHz at typical with the pair at 3.6 um, 2.411 GHz at 2.6 um and
+  2.422 GHz at 2.4 um. The band edges at the passive crossings decide the size, so the tuning
+  bench ran at slow_cold_rclow and fast_hot_rchigh on copies of that commit with the pair
+  changed:
+
+  ===========  ====================================  ====================================
+  Fixed pair   Lowest frequency, slow_cold_rclow     Highest frequency, fast_hot_rchigh
+  ===========  ====================================  ====================================
+  2.4 um       2.3046 GHz                            2.5272 GHz
+  1.9 um       2.3226 GHz                            2.5598 GHz
+  1.8 um       2.3257 GHz                            2.5656 GHz
+  ===========  ====================================  ====================================
+
+  1.9 um leaves 37 MHz and 40 MHz at the two edges and is committed in 4b867cd.
+
+Band edges near 10 MHz at the passive crossings
+-----------------------------------------------
+
+- Seen: the crossing runs on commit fd3f1cb left 10.4 MHz between the lowest frequency and
+  2.36 GHz with slow devices and low MIM capacitance, and 11.4 MHz above 2.52 GHz with fast
+  devices and high MIM capacitance (see "Corner crossings"). The drawn core adds fixed wiring
+  capacitance, which the fixed pair can give back but which cannot widen the band.
+- Cause: the varactor's span sets the band's margin at both ends at once, because the bank
+  step is fixed by the overlap of adjacent codes.
+- Fix: the varactor has twelve 4 um fingers a side instead of nine, and the fixed pair shrank
+  from 4 um to 3.6 um to hold the centre. On the schematics of commit 8cb5744 the tuning bench
+  gave 2.3379 GHz at slow devices with low MIM capacitance and 2.5581 GHz at fast devices with
+  high MIM capacitance (22 MHz and 38 MHz of margin), with 57.9 MHz of overlap at slow_cold and
+  a loop gain of 3.20 at slow_cold on the nominal devices.
+
+Bank Q row counting the fixed pair
+----------------------------------
+
+- Seen: after the trim to 1.9 um the bank's own configuration gave q111 of 33.0 at slow_cold
+  against its first row of at least 40, although the bank had not changed.
+- Cause: the fixed pair is a lossless capacitance in parallel with the switched units, so the
+  bank's Q falls when the band trim takes capacitance out of it. Its loss conductance at code
+  111 is 83.0 uS at slow_cold with the pair at 3.6 um and at 1.9 um alike.
+- Fix: the bank's row bounds its loss conductance at code 111 (g111_us, at most 100 uS, about
+  a sixth of the 588 uS that the pair cancels at code 111). The Q row had not landed. q111 is
+  still printed by the bank_cap bench.
+
+Fixed pair's met4 stub narrower than the rule
+---------------------------------------------
+
+- Seen: with the fixed pair at 1.9 um, KLayout and Magic found met4 narrower than 0.3 um where
+  the stub that joins the other bottom plate meets a top plate (``signoff run
+  signoff/vco_bank.toml`` on the trim's working tree).
+- Cause: the stub ended at the top plate's edge, and a small plate meets the stub's band over
+  only 0.26 um.
+- Fix: the stub runs to the plate's centre, so the two overlap over the band's full height.
+
+Start-up imbalance from the bank's bit edges
+--------------------------------------------
+
+- Seen: with the drawn bank, the startup bench printed imbalance_mv of 3.5 at code 111 and no
+  startup_ns, because the first peak after the kick was not within 10% of 1 mV (``signoff run
+  signoff/vco.toml`` on commit 4b867cd).
+- Cause: the fixture raised the bit lines at 0.1 ns, 0.9 ns before en. The drawn bank couples
+  the bit lines and their inverted copies slightly unequally into tankp and tankn (0.27 fF
+  against 0.03 fF for b0_inv), so the switching left the tank ringing at about 5 mV when en
+  rose. The schematic had no such coupling.
+- Fix: the fixture holds the code and vtune at their levels from the operating point, as they
+  are set before en in use. The same bench then gave imbalance_mv of 1.000 and 13.36 ns at
+  typical (``signoff sim signoff/vco.toml startup --corner typical`` on commit 34a40ec).
