@@ -122,8 +122,8 @@ def plot_layout(gds, label, path):
     if not polygons:
         raise PlotError(f"{gds} has no polygons")
     (x0, y0), (x1, y1) = cell.bounding_box()
-    width = 7.0
-    figure, axes = plt.subplots(figsize=(width, max(2.0, width * (y1 - y0) / (x1 - x0)) + 0.6))
+    scale = 6.0 / max(x1 - x0, y1 - y0)  # inch per um, longer side 6 inch
+    figure, axes = plt.subplots(figsize=(max(3.0, scale * (x1 - x0)) + 1.5, max(2.0, scale * (y1 - y0)) + 0.8))
     for key, (name, colour) in LAYOUT_LAYERS.items():
         shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == key]
         for index, points in enumerate(shapes):
