@@ -7,52 +7,71 @@ fine tuning. An inverter buffer on each tank node drives one divider input. The 
 2.36 GHz to 2.52 GHz at every corner, before trim, from less than 4 mA.
 
 The coils have no model in the kit, so each is a distributed ladder of 10 sections written by a
-Python generator. The cross-coupled pair and the capacitor bank are drawn by a gdstk script
-(`make layout`), and the whole-circuit benches simulate their extracted netlists. The other cells
-are simulated as schematics with junction areas and estimated wire loads.
+Python generator. The cross-coupled pair, the tail mirror and the capacitor bank form the drawn
+core. One gdstk script draws them (`make layout`), and every whole-circuit bench simulates their
+netlists as Magic extracts them, with capacitance only. The varactors and buffers stay
+schematics with junction areas, and the top cell carries estimated wire loads between the
+drawn cells and to the coil ports.
 
 ```
                         vdd
                          |
-               +---------+---------+
+               +=========+=========+
    tankp ------+     vco_pair      +------ tankn
      |         |  pfet and nfet    |         |
      |         |  cross-coupled    |         |
-     |         +---------+---------+         |
+     |         +=========+=========+         |
      |                   | ntail             |
-     |         +---------+---------+         |
+     |         +=========+=========+         |
      |    en --+     vco_tail      +-- iref  |
-     |         +---------+---------+         |
+     |         +=========+=========+         |
      |                  vss                  |
      +--- coil A ---- centre ---- coil B ----+   vco_tank (ladder model)
-     +--- vco_bank (b2 b1 b0) ---------------+
+     +=== vco_bank (b2 b1 b0) ===============+
      +--- vco_varactor (vtune) --------------+
      +--- vco_buffer --> outp   outn <-- vco_buffer ---+
+
+     === drawn, extracted    --- schematic or model
 ```
+
+| Drawn cell | Area (um2) | Wiring (fF) | Own row, worst corner | Figure |
+|---|---|---|---|---|
+| vco_pair | 599.5 | 122.0 | negative conductance at 0.3 V peak, at least 600 uS | 1724 uS, fast_hot |
+| vco_tail | 537.6 | 99.0 | tail over 4.5 times the reference at 0.35 V drain, at most 10% off | 7.3%, slow_cold |
+| vco_bank | 1678.8 | 169.7 | loss conductance at code 111, at most 100 uS | 83.0 uS, slow_cold |
+
+These come from `signoff run signoff/vco_pair.toml`, `vco_tail.toml` and `vco_bank.toml` on
+commit f91ddc5, each of which passes DRC in KLayout and Magic, LVS and extraction. The layouts
+are drawn in doc/plots/vco_pair.png, vco_tail.png and vco_bank.png.
 
 ## Results
 
-All figures are from the schematic, from `signoff run signoff/vco.toml` on commit 82f87ab.
-Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
-fast_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below is from `signoff run signoff/vco.toml` on commit 34a40ec, with the pair,
+tail and bank extracted and the varactors, buffers and divider flip-flops as SPICE netlists.
+signoff therefore prints each row as "met on the schematic", and its notes name the three
+cells that were not extracted. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and the two passive
+crossings slow_cold_rclow (ss, 1.62 V, -40 C, low R and C) and fast_hot_rchigh (ff, 1.98 V,
+85 C, high R and C), which set the band edges.
 
-| Figure | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Frequency at code 011, vtune = vdd/2 (GHz) | 2.36 to 2.52 at typical | 2.442 | 2.437 | 2.452 |
-| Divider clock swing (% of vdd) | at least 90 | 103.8 | 106.3 | 101.3 |
-| Divider clock duty cycle (%) | | 50.9 | 51.9 | 50.0 |
-| Lowest frequency over codes and vtune (GHz) | at most 2.36 | 2.254 | 2.231 | 2.288 |
-| Highest frequency over codes and vtune (GHz) | at least 2.52 | 2.581 | 2.577 | 2.599 |
-| Smallest overlap of adjacent codes (MHz) | at least 0 | 48.7 | 34.5 | 59.6 |
-| Smallest differential tank swing (Vpp) | at least 0.6 | 2.39 | 2.43 | 2.20 |
-| Start-up to 90% swing from 1 mV (ns) | at most 50 | 12.7 | 16.4 | 11.9 |
-| Total current, worst code (mA) | at most 4 at typical | 0.87 | 0.75 | 1.06 |
-| Loop gain at code 111, vtune = 0, 40 mismatch samples | at least 2 | | 3.07 to 3.33 | |
-| Buffer bias settling after en (ns) | at most 50 | 6.5 | 21.5 | 3.9 |
-| Off bank unit switch node beyond the rails (mV) | at most 100 at fast_hot | | | -116 |
+| Figure | Limit | typical | slow_cold | fast_hot | slow_cold_rclow | fast_hot_rchigh |
+|---|---|---|---|---|---|---|
+| Frequency at code 011, vtune = vdd/2 (GHz) | 2.36 to 2.52 at typical | 2.447 | | | | |
+| Divider clock swing (% of vdd) | at least 90 | 103.8 | 106.3 | 101.3 | 106.0 | 101.6 |
+| Lowest frequency over codes and vtune (GHz) | at most 2.36 | 2.240 | 2.236 | 2.253 | 2.323 | 2.171 |
+| Highest frequency over codes and vtune (GHz) | at least 2.52 | 2.594 | 2.616 | 2.585 | 2.644 | 2.560 |
+| Smallest overlap of adjacent codes (MHz) | at least 0 | 75.7 | 59.2 | 86.4 | 75.4 | 67.7 |
+| Smallest differential tank swing (Vpp) | at least 0.6 | 2.36 | 2.44 | 2.17 | 2.56 | 2.08 |
+| Start-up to 90% swing from 1 mV (ns) | at most 50 | 13.4 | 15.9 | 12.5 | 14.7 | 13.2 |
+| Total current, worst code (mA) | at most 4 at typical | 0.88 | | | | |
+| Loop gain at code 111, vtune = 0, 40 mismatch samples | at least 2 | | 2.93 to 3.18 | | | |
+| Buffer bias settling after en (ns) | at most 50 | 6.5 | 21.5 | 3.9 | 14.4 | 4.8 |
+| Off bank unit switch node beyond the rails (mV) | at most 100 at fast_hot | | | -191 | | |
 
-The model's agreement with the transistors and the phase-noise estimate are not measured yet,
-because the behavioural model is not written. signoff/pending lists every open item.
+The band edges keep 37.5 MHz (slow_cold_rclow) and 39.8 MHz (fast_hot_rchigh) of margin, and
+at least 74 MHz at the other corners. The model's agreement with the transistors and the
+phase-noise estimate are not measured yet, because the behavioural model is not written.
+signoff/pending lists every open item.
 
 ## Getting started
 
@@ -68,7 +87,7 @@ Run the tests:
     make test
 
 `signoff run signoff/vco.toml` runs every bench at every corner, the planted faults and the
-lock check. It takes about three minutes on two cores. Only a last line of SIGNOFF PASS is
+lock check. It took 7 minutes on eight cores (36 CPU minutes). Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Ports
@@ -92,7 +111,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/
 | lcvco | ladder generator, gm/ID sweep and lookup, measurements read from the benches' waveforms |
 | layout | the gdstk script that draws the core cells into build/gds |
 | tables | gm/ID tables of the devices at the three corners, written by `make gmid` |
-| signoff | the sign-off configuration, the locked limits and the open items |
+| signoff | the sign-off configurations (the whole circuit and each drawn cell), the locked limits and the open items |
 | tests | pytest tests and the planted faults |
 | doc | design notes, the review table, the datasheet and its figures |
 
@@ -106,7 +125,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/
 | gdstk | the core layout |
 | GNU make, patch, git | build targets, planted faults |
 | signoff | the project's sign-off; only SIGNOFF PASS is signed off |
-| matplotlib | only for `make plots`, which redraws the PNG figures in doc/ |
+| matplotlib | only for `make plots`, which redraws the PNG figures in doc/, the layouts among them |
 
-.ci/run installs the Debian and Python packages that it uses and runs `make test` and then
-`signoff run` on every configuration in signoff/.
+.ci/run installs the Debian and Python packages that it uses, runs `make test`, builds the
+GDS with `make layout` and then runs `signoff run` on every configuration in signoff/.
