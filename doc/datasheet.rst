@@ -6,9 +6,10 @@ to 2.52 GHz at every corner, before trim. Coarse tuning is a 3-bit binary MIM ba
 tuning is a pair of inversion-mode NMOS varactors on vtune. Each tank node drives one divider
 input through an AC-coupled inverter pair, so the outputs are rail-to-rail clocks.
 
-Every figure here is from the schematic with estimated wire loads, from ``signoff run
-signoff/vco.toml`` on commit 82f87ab. The core is not drawn yet, so no figure is from an
-extracted layout.
+The pair, the tail mirror and the bank are drawn by one gdstk script and simulated as Magic
+extracts them, with capacitance only. The varactors and buffers are schematics with junction
+areas. Unless a row says otherwise, every figure here is from ``signoff run signoff/vco.toml``
+on commit 34a40ec, on that extracted core.
 
 Changes from the Hajimiri and Lee oscillator
 --------------------------------------------
@@ -107,39 +108,39 @@ Electrical characteristics
      - Limit
    * - Frequency (GHz)
      - code 011, vtune = vdd/2
-     - 2.442
-     - 2.437
-     - 2.452
+     - 2.447
+     - 2.467
+     - 2.427
      - 2.36 to 2.52 at typical
    * - Lowest frequency (GHz)
      - every code and vtune end
-     - 2.254
-     - 2.231
-     - 2.288
+     - 2.240
+     - 2.236
+     - 2.253
      - at most 2.36
    * - Highest frequency (GHz)
      - every code and vtune end
-     - 2.581
-     - 2.577
-     - 2.599
+     - 2.594
+     - 2.616
+     - 2.585
      - at least 2.52
    * - Smallest overlap of adjacent codes (MHz)
      - vtune 0 V to vdd
-     - 48.7
-     - 34.5
-     - 59.6
+     - 75.7
+     - 59.2
+     - 86.4
      - at least 0
    * - Differential tank swing (Vpp)
      - code 011, vtune = vdd/2
      - 2.51
-     - 2.61
-     - 2.29
+     - 2.63
+     - 2.27
      -
    * - Smallest differential tank swing (Vpp)
      - every code and vtune end
-     - 2.39
-     - 2.43
-     - 2.20
+     - 2.36
+     - 2.44
+     - 2.17
      - at least 0.6
    * - Clock swing (% of vdd)
      - code 011, vtune = vdd/2
@@ -150,14 +151,14 @@ Electrical characteristics
    * - Clock duty cycle (%)
      - code 011, vtune = vdd/2, worse output
      - 50.9
-     - 51.9
-     - 50.0
+     - 52.2
+     - 49.9
      -
    * - Start-up time (ns)
      - en edge to 90% swing from a 1 mV imbalance, worse of codes 000 and 111
-     - 12.7
-     - 16.4
-     - 11.9
+     - 13.4
+     - 15.9
+     - 12.5
      - at most 50
    * - Buffer bias settling (ns)
      - en edge until the first stage's input is within 10 mV of its output
@@ -167,7 +168,7 @@ Electrical characteristics
      - at most 50
    * - Total current (mA)
      - vdd and iref, buffers included, worst code
-     - 0.87
+     - 0.88
      - 0.75
      - 1.06
      - at most 4 at typical
@@ -180,29 +181,68 @@ Electrical characteristics
    * - Loop gain
      - code 111, vtune = 0, 40 mismatch samples
      -
-     - 3.07 to 3.33
+     - 2.93 to 3.18
      -
      - at least 2
    * - Tail headroom (mV)
      - mean tail node above the tail's knee, code 011
-     - 435
-     - 172
-     - 727
+     - 438
+     - 166
+     - 737
      -
    * - Supply current with en low (uA)
-     - operating point, powerdown bench
+     - operating point, powerdown bench, schematic on commit 82f87ab
      - 0.014
      - 0.0001
      - 2.1
      -
 
+The two passive crossings, slow devices with low R and C and fast devices with high R and C,
+are sign-off corners too, and they set the band edges: 2.323 GHz lowest and 2.560 GHz highest,
+with 37.5 MHz and 39.8 MHz of margin. The README lists every row at all five corners.
+
 The supply current with en low comes from ``signoff sim signoff/vco.toml powerdown --corner
-CORNER`` on the same commit. The input capacitance of one buffer is 7.5 fF at typical and
+CORNER`` on commit 82f87ab, before the core was drawn. The input capacitance of one buffer is 7.5 fF at typical and
 2.44 GHz (``buffer`` block bench, cin_ff).
 
 Phase noise and the agreement of the behavioural model are not measured yet, because the
-model is not written. The crossings of process, supply, temperature and passives beyond these
-three corners were run once outside CI, and their figures are in the note "Corner crossings".
+model is not written. The other crossings of process, supply and temperature were run once
+outside CI on the schematics, and their figures are in the note "Corner crossings".
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Extracted wiring (fF)
+     - Drawing
+   * - vco_pair
+     - 599.5
+     - 122.0
+     - one NMOS row and one PMOS row, fingers in ABBA and BAAB order with a shorted dummy at each
+       end, tank nodes mirrored about the vertical axis
+   * - vco_tail
+     - 537.6
+     - 99.0
+     - one row of 10 um fingers, four reference units among eighteen tail units symmetric about
+       the centre, the enable switch beside the row
+   * - vco_bank
+     - 1678.8
+     - 169.7
+     - tankp and tankn MIM columns mirrored about the axis, the switches between them, the bit
+       lines along the axis, the fixed pair at the top
+
+The areas and wiring come from ``signoff run`` on signoff/vco_pair.toml, vco_tail.toml and
+vco_bank.toml on commit f91ddc5. Each passes DRC in KLayout and Magic, LVS and extraction.
+
+.. image:: plots/vco_pair.png
+
+.. image:: plots/vco_tail.png
+
+.. image:: plots/vco_bank.png
 
 Figures
 -------
@@ -222,8 +262,8 @@ prints the run that made it.
 Use
 ---
 
-- Drive b2, b1 and b0 with full-swing logic. One code step is about 15 fF differential and
-  moves the frequency by 26 MHz to 45 MHz, depending on the code and the corner.
+- Drive b2, b1 and b0 with full-swing logic, and set the code before en rises. One code step
+  is about 15 fF differential at typical on the extracted bank.
 - vtune should be held inside 0 V to vdd. The varactor gain is highest near vdd/2.
 - Each output is sized for one flip-flop clock pin and a short wire. A larger load slows the
   edges and moves the duty cycle.
