@@ -37,8 +37,9 @@ corners are closed.
      - 85 C
      - high
 
-slow_cold is the sign-off corner of signoff/vco.toml. The other three are in
-benches/crossings.toml, which adds corners to the sign-off configuration and is not run by CI.
+slow_cold is a sign-off corner of signoff/vco.toml. The figures below were taken with the other
+three in benches/crossings.toml, on the schematics of the first cut. The two passive crossings
+have since become sign-off corners of signoff/vco.toml (see "What followed").
 
 Run
 ---
@@ -307,3 +308,18 @@ Notes
   supply is not a hazard with fast devices.
 - The buffer and powerdown benches were not run at the crossings, and typical was not run
   again. Fast devices at -40 C, slow devices at 85 C and slow devices at 1.98 V were not run.
+
+What followed
+-------------
+
+- The two band edges had about 10 MHz of margin, and the drawn core was going to add fixed
+  capacitance. The varactor grew from nine to twelve fingers a side (see "Band edges near
+  10 MHz at the passive crossings" in the design notes).
+- slow_cold_rclow and fast_hot_rchigh are now corners of signoff/vco.toml, so every row that is
+  not bound to fewer corners, the tuning rows among them, is judged there in CI. That makes
+  five sign-off corners. fast_hot_lowvdd stays in benches/crossings.toml, because no row missed
+  there.
+- On the extracted core, ``signoff run signoff/vco.toml`` on commit 34a40ec gives 2.3225 GHz
+  lowest at slow_cold_rclow and 2.5598 GHz highest at fast_hot_rchigh (37.5 MHz and 39.8 MHz of
+  margin), with at least 59.2 MHz of overlap at every corner. Every other row holds at both
+  crossings (see the README).

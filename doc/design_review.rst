@@ -48,9 +48,9 @@ Findings
      - serious
      - Low-threshold varactor with a span of at least 1.6 bank steps at slow_cold.
      - Row tuning_overlap at every corner (CI). The varactor block bench (``varactor``) prints
-       span_ff, and the bank block bench (``bank_cap``) prints step_ff. ``make crossings`` runs
-       the tuning bench with slow devices and low MIM capacitance, and with fast devices and
-       high MIM capacitance (see C2 below). It is not part of CI.
+       span_ff, and the bank block bench (``bank_cap``) prints step_ff. Rows tuning_low and
+       tuning_high at slow devices with low MIM capacitance and at fast devices with high MIM
+       capacitance, two sign-off corners (see C2 below) (CI).
    * - R5
      - A plain inverter as the first buffer stage trips well below the tank's common mode,
        which skews the divider clock's duty cycle at typical and fast_hot.
@@ -139,7 +139,9 @@ plan. The findings are in the table below.
        On commit 4eb76d9 ``make crossings`` gives 2.350 GHz to 2.648 GHz with 50 MHz of
        overlap for the first case and 2.175 GHz to 2.531 GHz with 41 MHz for the second. Both
        edges now have about 10 MHz of margin, which the drawn bank must keep.
-     - ``make crossings``, run by hand and not in CI.
+     - Rows tuning_low and tuning_high at the corners slow_cold_rclow and fast_hot_rchigh, which
+       are sign-off corners now (CI). The varactor grew for this margin, see "Band edges near
+       10 MHz at the passive crossings" in the design notes.
    * - C3
      - At slow_cold the swing read in the last 20 cycles of a 40 ns run was 14% above the
        settled swing, because the tail node was still rising.
