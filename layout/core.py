@@ -314,12 +314,10 @@ PAD = Rect(-0.16, -0.145, 0.16, 0.145)  # via from a gate pad to met2, about its
 STACK = Rect(-0.185, -0.165, 0.185, 0.165)  # via stack up to met3
 TANK = 2.0  # met4 port landing, 30 mA rms at 90 C by the technology LEF, three times the tank's 9 mA
 SUPPLY = 1.2  # met4 vdd strap
-# A drain strip has met1 only under its bus and where a jumper lands, and a source strip only
-# at its rail's end. Along the rest the strips are li alone, which keeps them off the tank
-# nets' capacitance. At 20 uA a strip the li drops well under 10 mV.
-SOURCE_CONTACT = 0.5
+# Every source and drain strip has met1 along its whole width. With li alone the resistance
+# extraction put about 100 ohm between each finger's drain and its bus.
 EDGE_BAND = (0.05, 0.38)  # jumper landings, measured in from the diffusion's end
-MIDDLE_BUS = 0.58  # PMOS bus, in from the diffusion's end
+MIDDLE_BUS = 0.58  # bus, in from the diffusion's end
 
 
 def pair_order(repeats):
@@ -411,15 +409,11 @@ def route_row(cell, row, busses, reach, source_reach, gates, jumpers, reserved=N
     for strip, sides in zip(row.strips, row.sides):
         net = drain_net(sides)
         if net is None:
-            if source_reach > diffusion.y1:
-                strip_contact(cell, strip, diffusion.y1 - SOURCE_CONTACT, diffusion.y1)
-                box(cell, "met1", strip - 0.13, diffusion.y1, strip + 0.13, source_reach)
-            else:
-                strip_contact(cell, strip, diffusion.y0, diffusion.y0 + SOURCE_CONTACT)
-                box(cell, "met1", strip - 0.13, source_reach, strip + 0.13, diffusion.y0)
+            end = diffusion.y1 if source_reach > diffusion.y1 else diffusion.y0
+            box(cell, "met1", strip - 0.13, min(end, source_reach), strip + 0.13, max(end, source_reach))
             continue
         y0, y1 = busses["own" if net == side_nets(strip)[0] else "other"]
-        via_cuts(cell, "met1", strip_contact(cell, strip, y0, y1))
+        via_cuts(cell, "met1", Rect(strip - 0.13, y0, strip + 0.13, y1))
 
     # gate pads
     thin = THIN / 2
@@ -470,7 +464,7 @@ def route_row(cell, row, busses, reach, source_reach, gates, jumpers, reserved=N
                     box(cell, "met2", min(column, target) - thin, middle - thin, max(column, target) + thin,
                         middle + thin)
                     box(cell, "met2", target + PAD.x0, middle + PAD.y0, target + PAD.x1, middle + PAD.y1)
-                    via_cuts(cell, "met1", strip_contact(cell, target, y0, y1))
+                    via_cuts(cell, "met1", Rect(target - 0.13, y0, target + 0.13, y1))
                     y0 = y1 = middle
                 box(cell, "met2", column - thin, min(centre, y0), column + thin, max(centre, y1))
 
@@ -496,25 +490,24 @@ def vco_pair():
     pitch = LENGTH + CONTACTED
 
     # NMOS ROW
-    # Each half ties a gate at the end beside its net's bus and leaves the other end to the
-    # poly, so every nfet finger is contacted at one end as in a single-bar row.
     nmos_y = 3.0
     nmos = mos_row(cell, "nfet_01v8_lvt", NMOS_WIDTH, LENGTH, pair_order(1), 0, nmos_y,
-                   gates=("top", "bottom"), tap={"bottom": 1.7}, strip_metal=False)
+                   gates=("top", "bottom"), tap={"bottom": 1.7})
     top_n = nmos.diffusion.y1
     ntail = Rect(nmos.diffusion.x0, nmos_y - 1.45, nmos.diffusion.x1, nmos_y - 0.7)
     strap(cell, "met1", ntail, to="met2")
-    nmos_busses = {"own": (top_n - 0.05 - BUS, top_n - 0.05), "other": (nmos_y + 0.05, nmos_y + 0.05 + BUS)}
+    link = round(4 * pitch, 3)
+    nmos_busses = {"own": (top_n - MIDDLE_BUS - BUS, top_n - MIDDLE_BUS),
+                   "other": (nmos_y + MIDDLE_BUS, nmos_y + MIDDLE_BUS + BUS)}
     route_row(cell, nmos, nmos_busses, reach=nmos.diffusion.x1, source_reach=ntail.y0, gates=GATES,
-              jumpers=False)
+              jumpers=True, reserved={("top", sign * link): side_nets(sign)[0] for sign in (-1, 1)})
     axis_crossing(cell, nmos_busses["other"], nmos_busses["own"], middle_band(nmos), 2 * pitch)
 
     # PMOS ROW
     pmos_y = top_n + 1.6
     pmos = mos_row(cell, "pfet_01v8", PMOS_WIDTH, LENGTH, pair_order(5), 0, pmos_y,
-                   gates=("top", "bottom"), tap={"top": 1.6}, strip_metal=False)
+                   gates=("top", "bottom"), tap={"top": 1.6})
     top_p = pmos.diffusion.y1
-    link = round(4 * pitch, 3)
     pmos_busses = {"own": (pmos_y + MIDDLE_BUS, pmos_y + MIDDLE_BUS + BUS),
                    "other": (top_p - MIDDLE_BUS - BUS, top_p - MIDDLE_BUS)}
     route_row(cell, pmos, pmos_busses, reach=pmos.diffusion.x1, source_reach=pmos.rails["top"].y1,
