@@ -291,3 +291,94 @@ Start-up imbalance from the bank's bit edges
 - Fix: the fixture holds the code and vtune at their levels from the operating point, as they
   are set before en in use. The same bench then gave imbalance_mv of 1.000 and 13.36 ns at
   typical (``signoff sim signoff/vco.toml startup --corner typical`` on commit 34a40ec).
+
+Pair's strips and gates in series with every finger
+---------------------------------------------------
+
+- Seen: the sign-off extraction is capacitance only. With ``parasitics = "rc"`` on the three
+  drawn cells, each tank-side finger terminal of the pair had about 100 ohm from its drain and
+  about 500 ohm from its gate to the port (first table below). Against the capacitance-only
+  extraction the loop gain at slow_cold fell by about 0.75, and at fast_hot_rchigh, code 000
+  and vtune = vdd, the swing fell by 0.57 Vpp and the frequency rose by 1.6% (second table).
+- Cause: the source and drain strips were li alone except under the busses and at the
+  sources' rail end, so up to 3 um of li lay between a finger and its bus. Each NMOS gate was
+  tied at the end beside its bus only. Magic lumps each terminal at one point, so the figures
+  overstate the distributed resistance, but the li was real.
+- Fix: every source and drain strip of both rows now has met1 and mcons along its whole
+  width. The NMOS busses moved 0.58 um in from the diffusion's ends as in the PMOS row, so the
+  far NMOS gate pads are tied by met2 jumpers to a neighbouring drain of their net, and every
+  NMOS gate is contacted at both ends.
+
+The resistance from a finger terminal to its port, from ``signoff extract`` on the copy with
+"rc":
+
+==============  ==============  ==============
+Terminal        Before          After
+==============  ==============  ==============
+NMOS drain      93 to 101 ohm   49 to 57 ohm
+NMOS gate       539 to 547 ohm  352 to 362 ohm
+NMOS source     36 to 73 ohm    16 to 31 ohm
+PMOS drain      114 to 135 ohm  76 to 97 ohm
+PMOS gate       429 to 450 ohm  396 to 416 ohm
+PMOS source     64 to 129 ohm   33 to 66 ohm
+==============  ==============  ==============
+
+Magic's rules count 585 ohm for each p+ licon, 185 ohm for each n+ licon and 152 ohm for each
+poly licon, and they lump the poly of each gate finger at one point. Those account for much of
+what remains. The PMOS gate figure hardly changed, because those gates already had both ends
+tied.
+
+The metal costs capacitance. The extracted pair now holds 29.0 fF between tankp and tankn
+(23.4 fF before), 38.5 fF from each tank node to vdd (22.7 fF), 3.7 fF and 3.8 fF to vss
+(unchanged) and 6.3 fF to ntail (3.4 fF). That is 77.3 fF and 77.5 fF in all on tankn and
+tankp (53.2 fF and 53.3 fF), and wiring_fF rises from 122.0 to 165.0. Most of the increase is
+met1 beside met1 between the drain strips and the vdd source strips. Leaving the sources in li
+saved capacitance to vdd but added about as much between tankp and tankn, because the source
+met1 screens each drain strip from the next drain of the other net. The differential
+capacitance of the pair at typical rose from 173.1 fF to 187.9 fF.
+
+========================================  ============  ============  ============  ============
+Figure                                    c, before     rc, before    c, after      rc, after
+========================================  ============  ============  ============  ============
+loop_gain at slow_cold, 40 samples        2.93 to 3.18  2.19 to 2.42  2.89 to 3.14  2.27 to 2.50
+Code 000, vtune = vdd, fast_hot_rchigh    2.5598 GHz    2.6017 GHz    2.5167 GHz    2.5570 GHz
+Swing there                               2.356 Vpp     1.785 Vpp     2.339 Vpp     1.819 Vpp
+========================================  ============  ============  ============  ============
+
+The "c" figures come from ``signoff sim signoff/vco.toml loopgain --corner slow_cold -j 1``
+and ``signoff sim signoff/vco.toml tuning --corner fast_hot_rchigh -j 1``, and the "rc"
+figures from the same commands on a copy of signoff/vco.toml with ``parasitics = "rc"`` on the
+pair, tail and bank, which is not committed. Before is commit 14fff57 and after is 17da803,
+both with the fixed pair at 1.9 um. The "rc" tuning run after the change ran past the 30
+minutes that signoff allows, so its code 000 figures were read from that run's finished record
+with the tuning measurement of lcvco.measure. The capacitances come from ``signoff run
+signoff/vco_pair.toml`` and from the pair_conductance bench at typical on the same commits.
+
+The loop gain with "rc" rose by only 0.07, and the fall from "c" to "rc" is still about 0.6.
+The swing with "rc" at fast_hot_rchigh rose by only 34 mV.
+A resistance R in series with a capacitance C is a conductance of about (2 pi f C)^2 R across
+the tank. With about 6 fF of gate a finger, that estimate puts most of the loss in the PMOS
+gates (80 fingers a side at about 400 ohm) and a few percent in the NMOS gates. A PMOS finger
+tied at both ends has about 100 ohm of distributed gate resistance, so the "rc" figures are
+pessimistic. Shorter PMOS fingers would cut that loss but lengthen the row, and were not
+tried.
+
+The added capacitance pulled the band down by 43 MHz at fast_hot_rchigh, where the highest
+frequency fell below the 2.52 GHz limit. The fixed pair of the bank was trimmed again with
+``signoff sim signoff/vco.toml tuning --corner slow_cold_rclow -j 1`` and ``--corner
+fast_hot_rchigh``:
+
+===========  ====================================  ====================================
+Fixed pair   Lowest frequency, slow_cold_rclow     Highest frequency, fast_hot_rchigh
+===========  ====================================  ====================================
+1.9 um       2.2907 GHz                            2.5167 GHz
+1.4 um       2.3045 GHz                            2.5422 GHz
+===========  ====================================  ====================================
+
+Below 1.4 um the bank's drawing no longer joins each fixed cap's bottom plate to its met3
+band, and ``signoff extract signoff/vco_bank.toml`` reported the plates as nets of their own
+at 1.1 um, 1.2 um, 1.3 um and 1.35 um. The pair is therefore at 1.4 um (commit a1b0fb7), which
+leaves 55.5 MHz below 2.36 GHz and 22.2 MHz above 2.52 GHz. The margins are not balanced.
+From 1.9 um to 1.4 um the lowest frequency rose by only 13.8 MHz against 25.5 MHz for the
+highest, so balancing them with the fixed pair alone would take a pair well under 1.4 um,
+which the bank's drawing does not join.
