@@ -617,7 +617,7 @@ def vco_tail():
 # VCO_BANK
 
 UNIT_MIM = 4.0  # w = l of a switched unit, which the 15 fF step sets
-FIXED_MIM = 1.4  # w = l of the fixed pair, trimmed on the extracted core, the smallest that the drawing joins
+FIXED_MIM = 1.0  # w = l of the fixed pair, trimmed on the extracted core to the kit's smallest MIM
 BITS = (2, 2, 2, 2, 1, 1, 0)  # bit of each unit row from the bottom, rows of one bit share a bottom plate
 LINES = {"b2": -2.0, "b2_inv": -1.2, "b1": -0.4, "b1_inv": 0.4, "b0": 1.2, "b0_inv": 2.0}  # met3
 LINE = 0.4
@@ -704,7 +704,7 @@ def vco_bank():
     middle = max(end + FIXED_GAP + 1.3, last + 5.5 + (UNIT_MIM + FIXED_MIM) / 2)
     bottom = middle - FIXED_MIM / 2
     reach = column - FIXED_MIM / 2 - 1.4  # met3 end, clear of the other capm by Magic's 1.34 um
-    for sign, band in ((-1, (0.5, 1.3)), (1, (-1.3, -0.5))):
+    for sign, band in ((-1, (0.15, 0.75)), (1, (-0.75, -0.15))):
         capm, top = mim(cell, sign * column - FIXED_MIM / 2, bottom, FIXED_MIM)
         y0, y1 = middle + band[0], middle + band[1]
         box(cell, "met3", *between(sign * (column - FIXED_MIM / 2 - MIM_PLATE), -sign * reach, y0, y1))
