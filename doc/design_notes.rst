@@ -382,3 +382,27 @@ leaves 55.5 MHz below 2.36 GHz and 22.2 MHz above 2.52 GHz. The margins are not 
 From 1.9 um to 1.4 um the lowest frequency rose by only 13.8 MHz against 25.5 MHz for the
 highest, so balancing them with the fixed pair alone would take a pair well under 1.4 um,
 which the bank's drawing does not join.
+
+Fixed pair's plates not joined below 1.4 um
+-------------------------------------------
+
+- Seen: at a fixed pair under 1.4 um, LVS of the bank found each fixed cap's bottom plate as a
+  net of its own, so the band could not be balanced after the pair's strip metal (see the note
+  above).
+- Cause: each bottom plate crosses the axis in a met3 band 0.5 um to 1.3 um from the pair's
+  middle. Below 1.4 um the band no longer overlaps the cap's own met3 plate.
+- Fix: the bands run 0.15 um to 0.75 um from the middle, so the kit's smallest MIM (1.0 um)
+  still joins. The drawing passes DRC, LVS and extraction at 1.0 um, 1.2 um and 1.4 um
+  (``signoff run signoff/vco_bank.toml --only drc,lvs,pex`` on copies of commit 0749890 with
+  the pair changed). The tuning bench at the two passive crossings gave:
+
+  ===========  ====================================  ====================================
+  Fixed pair   Lowest frequency, slow_cold_rclow     Highest frequency, fast_hot_rchigh
+  ===========  ====================================  ====================================
+  1.2 um       2.3075 GHz                            2.5488 GHz
+  1.0 um       2.3113 GHz                            2.5562 GHz
+  ===========  ====================================  ====================================
+
+  The pair is at 1.0 um (commit c003ca3), which leaves 48.7 MHz and 36.2 MHz at the two edges.
+  No trim is left in the fixed pair, so a later change that adds capacitance to the tank must
+  take it from the varactor or the bank units.

@@ -232,3 +232,73 @@ the behavioural model and stay open until it is written.
        the correction.
      - Open. Row model_agreement at every corner, and the correction printed by the model
        bench, come with the model.
+
+Review of the drawn core changes
+--------------------------------
+
+The drawn core brought its own changes to the plan: the pair, tail and bank drawn and simulated
+as extracted, the varactor widened to twelve fingers a side, the fixed pair trimmed to 1.9 um,
+a low-threshold bank switch with a loss-conductance row, the code and vtune held from the
+operating point in the fixture, and the two passive crossings as sign-off corners. A reviewer
+who had no part in them had the specification, the plan and a clone of commit 14fff57, and
+ran its own benches in a scratch folder. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The sign-off extraction holds capacitance only, and the pair's drain and source strips
+       were li alone with the NMOS gates tied at one end. With resistance extracted as well
+       (the drawn cells set to ``parasitics = "rc"`` in a copy of signoff/vco.toml), the loop
+       gain at slow_cold over 40 samples fell from 2.93 to 3.18 to 2.19 to 2.42, and at
+       fast_hot_rchigh the swing at code 000, vtune = vdd fell from 2.36 Vpp to 1.78 Vpp.
+       Magic puts each device terminal at one point, so these figures are pessimistic.
+     - moderate
+     - Every source and drain strip of the pair has met1 along it, and every NMOS gate is tied
+       at both ends. With "rc" the loop gain at slow_cold is 2.27 to 2.50, still above 2. The
+       sign-off stays capacitance only, because Magic lumps each gate finger's poly at one point
+       (about 400 ohm against 100 ohm distributed for a PMOS finger tied at both ends) and the
+       tuning bench on an "rc" netlist runs past signoff's 30 minutes. See "Pair's strips and
+       gates in series with every finger" in the design notes.
+     - Row loop_gain on the capacitance-only extraction (CI). The "rc" runs were made on a copy
+       of the configuration that is not committed.
+   * - D2
+     - When a bit turns off while the oscillator runs, the switch nodes of its units dip to
+       -0.50 V for about 100 ps at fast_hot before the hold devices catch them. The
+       bank_switch_swing row sees only the settled window.
+     - minor
+     - None. The junctions conduct for about 100 ps at a code change, the oscillation goes on
+       and the frequency settles within about 1 ns. The bank code is static in use.
+     - The reviewer's code-change run (000 to 111 and back) at fast_hot, not committed.
+   * - D3
+     - The bit lines and their inverted copies run beside the axis, b2 nearer tankp and b0 nearer
+       tankn, so each couples unequally into the two tank nodes (0.27 fF against 0.02 fF). A code
+       set at the en edge left a 3.7 mV differential kick at slow_cold.
+     - minor
+     - None. A line that couples equally into both nodes would have to sit on the axis or be
+       split in two. The code is set before en in use, and start-up from that kick took 16.1 ns
+       against 15.9 ns from the 1 mV kick.
+     - Row startup at every corner (CI), with the code held from the operating point.
+   * - D4
+     - At ss, 1.98 V, -40 C with high capacitance, a corner that no row runs, the tank peaks at
+       2.013 V at code 000, above the 1.95 V rating of the 1.8 V devices. The varactor's oxide
+       then sees the whole peak with vtune at 0 V.
+     - minor
+     - None yet. The excess is 63 mV, at the highest supply and only at the peaks. A tail
+       current that falls with the supply would remove it, and none has been designed.
+     - Open. No row bounds it, and the reviewer's run is not committed.
+
+The reviewer also found sound the common centroid of the pair and the tail, the dummies and
+device counts in the extracted netlists, the equal wiring of tankp and tankn in the pair and
+the bank, the band at three more crossings (fast devices at 1.62 V and 85 C with low and with
+high capacitance, slow devices at 1.98 V and -40 C with high capacitance, where the worst edge
+margin was 37 MHz), the off units' switch nodes in steady state, and start-up with the code
+still settling at the en edge (16.1 ns). It did not check the model, phase noise, start-up with
+mismatch, tuning over every corner with resistance extracted, the varactor's and buffers'
+layout (they are not drawn), electromigration, antennas or substrate coupling.
