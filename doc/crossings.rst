@@ -319,7 +319,7 @@ What followed
   not bound to fewer corners, the tuning rows among them, is judged there in CI. That makes
   five sign-off corners. fast_hot_lowvdd stays in benches/crossings.toml, because no row missed
   there.
-- On the extracted core, ``signoff run signoff/vco.toml`` on commit 34a40ec gives 2.3225 GHz
-  lowest at slow_cold_rclow and 2.5598 GHz highest at fast_hot_rchigh (37.5 MHz and 39.8 MHz of
-  margin), with at least 59.2 MHz of overlap at every corner. Every other row holds at both
+- On the extracted core, ``signoff run signoff/vco.toml`` on commit c003ca3 gives 2.3113 GHz
+  lowest at slow_cold_rclow and 2.5562 GHz highest at fast_hot_rchigh (48.7 MHz and 36.2 MHz of
+  margin), with at least 59.0 MHz of overlap at every corner. Every other row holds at both
   crossings (see the README).

@@ -9,7 +9,7 @@ input through an AC-coupled inverter pair, so the outputs are rail-to-rail clock
 The pair, the tail mirror and the bank are drawn by one gdstk script and simulated as Magic
 extracts them, with capacitance only. The varactors and buffers are schematics with junction
 areas. Unless a row says otherwise, every figure here is from ``signoff run signoff/vco.toml``
-on commit 34a40ec, on that extracted core.
+on commit c003ca3, on that extracted core.
 
 Changes from the Hajimiri and Lee oscillator
 --------------------------------------------
@@ -108,39 +108,39 @@ Electrical characteristics
      - Limit
    * - Frequency (GHz)
      - code 011, vtune = vdd/2
-     - 2.447
-     - 2.467
-     - 2.427
+     - 2.438
+     - 2.464
+     - 2.413
      - 2.36 to 2.52 at typical
    * - Lowest frequency (GHz)
      - every code and vtune end
-     - 2.240
-     - 2.236
-     - 2.253
+     - 2.233
+     - 2.233
+     - 2.243
      - at most 2.36
    * - Highest frequency (GHz)
      - every code and vtune end
-     - 2.594
-     - 2.616
-     - 2.585
+     - 2.584
+     - 2.612
+     - 2.570
      - at least 2.52
    * - Smallest overlap of adjacent codes (MHz)
      - vtune 0 V to vdd
-     - 75.7
-     - 59.2
-     - 86.4
+     - 74.9
+     - 59.0
+     - 85.1
      - at least 0
    * - Differential tank swing (Vpp)
      - code 011, vtune = vdd/2
-     - 2.51
-     - 2.63
-     - 2.27
+     - 2.50
+     - 2.62
+     - 2.26
      -
    * - Smallest differential tank swing (Vpp)
      - every code and vtune end
      - 2.36
      - 2.44
-     - 2.17
+     - 2.16
      - at least 0.6
    * - Clock swing (% of vdd)
      - code 011, vtune = vdd/2
@@ -151,14 +151,14 @@ Electrical characteristics
    * - Clock duty cycle (%)
      - code 011, vtune = vdd/2, worse output
      - 50.9
-     - 52.2
+     - 52.1
      - 49.9
      -
    * - Start-up time (ns)
      - en edge to 90% swing from a 1 mV imbalance, worse of codes 000 and 111
      - 13.4
      - 15.9
-     - 12.5
+     - 12.6
      - at most 50
    * - Buffer bias settling (ns)
      - en edge until the first stage's input is within 10 mV of its output
@@ -181,14 +181,14 @@ Electrical characteristics
    * - Loop gain
      - code 111, vtune = 0, 40 mismatch samples
      -
-     - 2.93 to 3.18
+     - 2.92 to 3.18
      -
      - at least 2
    * - Tail headroom (mV)
      - mean tail node above the tail's knee, code 011
-     - 438
+     - 439
      - 166
-     - 737
+     - 739
      -
    * - Supply current with en low (uA)
      - operating point, powerdown bench, schematic on commit 82f87ab
@@ -198,8 +198,8 @@ Electrical characteristics
      -
 
 The two passive crossings, slow devices with low R and C and fast devices with high R and C,
-are sign-off corners too, and they set the band edges: 2.323 GHz lowest and 2.560 GHz highest,
-with 37.5 MHz and 39.8 MHz of margin. The README lists every row at all five corners.
+are sign-off corners too, and they set the band edges: 2.311 GHz lowest and 2.556 GHz highest,
+with 48.7 MHz and 36.2 MHz of margin. The README lists every row at all five corners.
 
 The supply current with en low comes from ``signoff sim signoff/vco.toml powerdown --corner
 CORNER`` on commit 82f87ab, before the core was drawn. The input capacitance of one buffer is 7.5 fF at typical and
@@ -221,7 +221,7 @@ Drawn core
      - Drawing
    * - vco_pair
      - 599.5
-     - 122.0
+     - 165.0
      - one NMOS row and one PMOS row, fingers in ABBA and BAAB order with a shorted dummy at each
        end, tank nodes mirrored about the vertical axis
    * - vco_tail
@@ -230,13 +230,13 @@ Drawn core
      - one row of 10 um fingers, four reference units among eighteen tail units symmetric about
        the centre, the enable switch beside the row
    * - vco_bank
-     - 1678.8
-     - 169.7
+     - 1665.4
+     - 169.2
      - tankp and tankn MIM columns mirrored about the axis, the switches between them, the bit
        lines along the axis, the fixed pair at the top
 
 The areas and wiring come from ``signoff run`` on signoff/vco_pair.toml, vco_tail.toml and
-vco_bank.toml on commit f91ddc5. Each passes DRC in KLayout and Magic, LVS and extraction.
+vco_bank.toml on commit c003ca3. Each passes DRC in KLayout and Magic, LVS and extraction.
 The drawings below are redrawn from the built GDS by ``make layout-plots``, and each prints the
 commit of layout/core.py that made it.
 

@@ -36,42 +36,44 @@ drawn cells and to the coil ports.
 
 | Drawn cell | Area (um2) | Wiring (fF) | Own row, worst corner | Figure |
 |---|---|---|---|---|
-| vco_pair | 599.5 | 122.0 | negative conductance at 0.3 V peak, at least 600 uS | 1724 uS, fast_hot |
+| vco_pair | 599.5 | 165.0 | negative conductance at 0.3 V peak, at least 600 uS | 1728 uS, fast_hot |
 | vco_tail | 537.6 | 99.0 | tail over 4.5 times the reference at 0.35 V drain, at most 10% off | 7.3%, slow_cold |
-| vco_bank | 1678.8 | 169.7 | loss conductance at code 111, at most 100 uS | 83.0 uS, slow_cold |
+| vco_bank | 1665.4 | 169.2 | loss conductance at code 111, at most 100 uS | 83.0 uS, slow_cold |
 
 These come from `signoff run signoff/vco_pair.toml`, `vco_tail.toml` and `vco_bank.toml` on
-commit f91ddc5, each of which passes DRC in KLayout and Magic, LVS and extraction. The layouts
+commit c003ca3, each of which passes DRC in KLayout and Magic, LVS and extraction. The layouts
 are drawn in doc/plots/vco_pair.png, vco_tail.png and vco_bank.png.
 
 ## Results
 
-Every figure below is from `signoff run signoff/vco.toml` on commit 34a40ec, with the pair,
-tail and bank extracted and the varactors, buffers and divider flip-flops as SPICE netlists.
-signoff therefore prints each row as "met on the schematic", and its notes name the three
-cells that were not extracted. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss,
-1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and the two passive
-crossings slow_cold_rclow (ss, 1.62 V, -40 C, low R and C) and fast_hot_rchigh (ff, 1.98 V,
-85 C, high R and C), which set the band edges.
+Every figure below is from `signoff run signoff/vco.toml` on commit c003ca3, with the pair,
+tail and bank extracted (capacitance only) and the varactors, buffers and divider flip-flops as
+SPICE netlists. signoff therefore prints each row as "met on the schematic", and its notes name
+the three cells that were not extracted. The corners are typical (tt, 1.8 V, 27 C), slow_cold
+(ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C), and the two
+passive crossings slow_cold_rclow (ss, 1.62 V, -40 C, low R and C) and fast_hot_rchigh (ff,
+1.98 V, 85 C, high R and C), which set the band edges.
 
 | Figure | Limit | typical | slow_cold | fast_hot | slow_cold_rclow | fast_hot_rchigh |
 |---|---|---|---|---|---|---|
-| Frequency at code 011, vtune = vdd/2 (GHz) | 2.36 to 2.52 at typical | 2.447 | | | | |
+| Frequency at code 011, vtune = vdd/2 (GHz) | 2.36 to 2.52 at typical | 2.438 | | | | |
 | Divider clock swing (% of vdd) | at least 90 | 103.8 | 106.3 | 101.3 | 106.0 | 101.6 |
-| Lowest frequency over codes and vtune (GHz) | at most 2.36 | 2.240 | 2.236 | 2.253 | 2.323 | 2.171 |
-| Highest frequency over codes and vtune (GHz) | at least 2.52 | 2.594 | 2.616 | 2.585 | 2.644 | 2.560 |
-| Smallest overlap of adjacent codes (MHz) | at least 0 | 75.7 | 59.2 | 86.4 | 75.4 | 67.7 |
-| Smallest differential tank swing (Vpp) | at least 0.6 | 2.36 | 2.44 | 2.17 | 2.56 | 2.08 |
-| Start-up to 90% swing from 1 mV (ns) | at most 50 | 13.4 | 15.9 | 12.5 | 14.7 | 13.2 |
+| Lowest frequency over codes and vtune (GHz) | at most 2.36 | 2.233 | 2.233 | 2.243 | 2.311 | 2.169 |
+| Highest frequency over codes and vtune (GHz) | at least 2.52 | 2.584 | 2.612 | 2.570 | 2.627 | 2.556 |
+| Smallest overlap of adjacent codes (MHz) | at least 0 | 74.9 | 59.0 | 85.1 | 74.2 | 67.5 |
+| Smallest differential tank swing (Vpp) | at least 0.6 | 2.36 | 2.44 | 2.16 | 2.55 | 2.08 |
+| Start-up to 90% swing from 1 mV (ns) | at most 50 | 13.4 | 15.9 | 12.6 | 14.7 | 13.2 |
 | Total current, worst code (mA) | at most 4 at typical | 0.88 | | | | |
-| Loop gain at code 111, vtune = 0, 40 mismatch samples | at least 2 | | 2.93 to 3.18 | | | |
+| Loop gain at code 111, vtune = 0, 40 mismatch samples | at least 2 | | 2.92 to 3.18 | | | |
 | Buffer bias settling after en (ns) | at most 50 | 6.5 | 21.5 | 3.9 | 14.4 | 4.8 |
 | Off bank unit switch node beyond the rails (mV) | at most 100 at fast_hot | | | -191 | | |
 
-The band edges keep 37.5 MHz (slow_cold_rclow) and 39.8 MHz (fast_hot_rchigh) of margin, and
-at least 74 MHz at the other corners. The model's agreement with the transistors and the
-phase-noise estimate are not measured yet, because the behavioural model is not written.
-signoff/pending lists every open item.
+The band edges keep 48.7 MHz (slow_cold_rclow) and 36.2 MHz (fast_hot_rchigh) of margin, and
+at least 50 MHz at the other corners. The extraction holds no wire resistance. With resistance
+extracted on a copy of the configuration, the loop gain at slow_cold fell to 2.27 to 2.50 (see
+"Pair's strips and gates in series with every finger" in doc/design_notes.rst). The model's
+agreement with the transistors and the phase-noise estimate are not measured yet, because the
+behavioural model is not written. signoff/pending lists every open item.
 
 ## Getting started
 
@@ -87,7 +89,7 @@ Run the tests:
     make test
 
 `signoff run signoff/vco.toml` runs every bench at every corner, the planted faults and the
-lock check. It took 7 minutes on eight cores (36 CPU minutes). Only a last line of SIGNOFF PASS is
+lock check. It took 6 minutes on eight cores (32 CPU minutes). Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Ports
