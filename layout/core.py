@@ -387,16 +387,14 @@ def plan_columns(row, pads, reserved, directs=0):
     return None
 
 
-def route_row(cell, row, busses, reach, source_reach, gates, jumpers, reserved=None):
+def route_row(cell, row, busses, reach, source_reach, gates, reserved=None):
     """Wire a row's drains to its met2 busses and its gate pads to their nets.
 
     busses maps "own" and "other" to y ranges. The busses run from 0.3 um off the axis to
-    |x| = reach. A gate pad at the end nearer its net's bus is tied to that bus by a stub. With
-    jumpers set, a pad at the far end is tied on met2 to a neighbouring drain of its net, and
-    every stub and jumper climbs over a source strip beside its pad, so that neither passes
-    over the other net. Without jumpers the stubs drop straight to the bus and a far pad
-    reaches its net only through the poly. reserved maps |x| of source strips that links
-    take to their end and net.
+    |x| = reach. A gate pad at the end nearer its net's bus is tied to that bus by a stub, and a
+    pad at the far end is tied on met2 to a neighbouring drain of its net. Every stub and jumper
+    climbs over a source strip beside its pad, so that neither passes over the other net.
+    reserved maps |x| of source strips that links take to their end and net.
     """
     diffusion = row.diffusion
     lower = min(busses, key=lambda role: busses[role][0])
@@ -429,15 +427,7 @@ def route_row(cell, row, busses, reach, source_reach, gates, jumpers, reserved=N
             net = gates[bar.letter]
             role = "own" if net == side_nets(bar.x)[0] else "other"
             near = (role == lower) == (end == "bottom")
-            if not jumpers:
-                if near:
-                    stack = pad_stack(cell, bar, "met2")
-                    y0, y1 = busses[role]
-                    box(cell, "met2", bar.x - thin, min(stack.y0, y0), bar.x + thin, max(stack.y1, y1))
-                continue
             pads.append((bar, net, not near))
-        if not jumpers:
-            continue
 
         for sign in (-1, 1):
             side = sorted((pad for pad in pads if pad[0].x * sign > 0), key=lambda pad: abs(pad[0].x))
@@ -500,7 +490,7 @@ def vco_pair():
     nmos_busses = {"own": (top_n - MIDDLE_BUS - BUS, top_n - MIDDLE_BUS),
                    "other": (nmos_y + MIDDLE_BUS, nmos_y + MIDDLE_BUS + BUS)}
     route_row(cell, nmos, nmos_busses, reach=nmos.diffusion.x1, source_reach=ntail.y0, gates=GATES,
-              jumpers=True, reserved={("top", sign * link): side_nets(sign)[0] for sign in (-1, 1)})
+              reserved={("top", sign * link): side_nets(sign)[0] for sign in (-1, 1)})
     axis_crossing(cell, nmos_busses["other"], nmos_busses["own"], middle_band(nmos), 2 * pitch)
 
     # PMOS ROW
@@ -511,7 +501,7 @@ def vco_pair():
     pmos_busses = {"own": (pmos_y + MIDDLE_BUS, pmos_y + MIDDLE_BUS + BUS),
                    "other": (top_p - MIDDLE_BUS - BUS, top_p - MIDDLE_BUS)}
     route_row(cell, pmos, pmos_busses, reach=pmos.diffusion.x1, source_reach=pmos.rails["top"].y1,
-              gates=GATES, jumpers=True, reserved={("bottom", sign * link): side_nets(sign)[0] for sign in (-1, 1)})
+              gates=GATES, reserved={("bottom", sign * link): side_nets(sign)[0] for sign in (-1, 1)})
     axis_crossing(cell, pmos_busses["own"], pmos_busses["other"], middle_band(pmos), 2 * pitch)
 
     # LINKS AND PORTS
