@@ -478,31 +478,23 @@ def tuning_figures(folder):
     }
 
 
-def pair_admittance(path):
-    """Differential admittance of the pair over the last 10 cycles of its drive."""
-    waves = read_wrdata(path, required=("time", "vdiff", "idiff"))
+def pair_figures(folder, record="pair.dat"):
+    """Differential capacitance and conductance of the pair over the last 10 cycles of its drive."""
+    waves = read_wrdata(folder / record, required=("time", "vdiff", "idiff"))
     time = waves["time"]
     drive = oscillation(time, waves["vdiff"], cycles=10)
     admittance = fundamental_admittance(time, waves["vdiff"], waves["idiff"],
                                         drive.start, drive.end, drive.frequency)
-    return admittance, drive.frequency
-
-
-def pair_figures(folder):
-    admittance, frequency = pair_admittance(folder / "pair.dat")
     return {
-        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * frequency),
+        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * drive.frequency),
         "g_diff_us": 1e6 * admittance.real,
     }
 
 
 def pair_conductance_figures(folder):
     """The pair's conductance with its sign turned, so a pair that cancels loss reads above zero."""
-    admittance, frequency = pair_admittance(folder / "pair_conductance.dat")
-    return {
-        "g_negative_us": -1e6 * admittance.real,
-        "c_diff_ff": 1e15 * admittance.imag / (2 * math.pi * frequency),
-    }
+    figures = pair_figures(folder, "pair_conductance.dat")
+    return {"g_negative_us": -figures["g_diff_us"], "c_diff_ff": figures["c_diff_ff"]}
 
 
 def loopgain_figures(folder):
