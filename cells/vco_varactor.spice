@@ -4,8 +4,8 @@
 * nfet_01v8_lvt L = 0.35 inverted has Cgg 2.84 fF/um at VGS = 1.2 V (tables/gmid_nfet_01v8_lvt_typical.csv),
 * so 48 um a side gives about 68 fF differential at vtune = 0. L = 0.5 held large-signal Q to 26 at mid
 * tune and L = 0.25 lost a third of the span per um, so 0.35 is the compromise.
-* Nine fingers left about 10 MHz at each band edge where the MIM and transistor corners cross, twelve
-* leave 22 and 38 MHz.
+* On the schematics nine fingers left about 10 MHz at each band edge where the MIM and transistor
+* corners cross, and twelve left 22 and 38 MHz.
 xvp1 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvp2 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvp3 vtune tankp vtune vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
