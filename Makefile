@@ -19,8 +19,10 @@ gmid:
 	$(PYTHON) -m lcvco.gmid build --corner all --output tables
 
 # CORE LAYOUT
+LAYOUT := vco_pair vco_tail vco_bank
+
 layout:
-	$(PYTHON) layout/core.py --output build/gds
+	for cell in $(LAYOUT); do $(PYTHON) layout/$$cell.py --output build/gds || exit 1; done
 
 # TESTS
 test:
@@ -47,7 +49,7 @@ plots: layout-plots
 # The label names the commit, so draw from a clean tree.
 layout-plots: layout
 	git diff --quiet HEAD -- layout || { echo 'layout/ has uncommitted changes'; exit 1; }
-	$(PYTHON) -m lcvco.plots --layout build/gds --label "layout/core.py at commit $$(git rev-parse --short HEAD)" --output doc/plots
+	$(PYTHON) -m lcvco.plots --layout build/gds --label "layout/ at commit $$(git rev-parse --short HEAD)" --output doc/plots
 
 # LONG SWEEPS, OUTSIDE CI
 # Supply pushing is a second bench run at three supplies with --at, because every deck takes its

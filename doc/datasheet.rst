@@ -521,7 +521,7 @@ Drawn core
 The areas and wiring come from ``signoff run`` on signoff/vco_pair.toml, vco_tail.toml and
 vco_bank.toml on commit c003ca3. Each passes DRC in KLayout and Magic, LVS and extraction.
 The drawings below are redrawn from the built GDS by ``make layout-plots``, and each prints the
-commit of layout/core.py that made it.
+commit of the layout scripts that made it.
 
 .. image:: plots/vco_pair.png
 

@@ -8,7 +8,7 @@ fine tuning. An inverter buffer on each tank node drives one divider input. The 
 
 The coils have no model in the kit, so each is a distributed ladder of 10 sections written by a
 Python generator. The cross-coupled pair, the tail mirror and the capacitor bank form the drawn
-core. One gdstk script draws them (`make layout`), and every whole-circuit bench simulates their
+core. One gdstk script a cell draws them (`make layout`), and every whole-circuit bench simulates their
 netlists as Magic extracts them, with capacitance only. The varactors and buffers stay
 schematics with junction areas, and the top cell carries estimated wire loads between the
 drawn cells and to the coil ports.
@@ -121,7 +121,7 @@ doc/sweeps.rst. It is too long for CI.
 | cells | one SPICE subcircuit a file, the top cell vco and the generated coil ladder vco_tank |
 | benches | ngspice decks, the fixture that loads and drives the top cell |
 | lcvco | ladder generator, gm/ID sweep and lookup, measurements read from the benches' waveforms, the behavioural model and its bench |
-| layout | the gdstk script that draws the core cells into build/gds |
+| layout | one gdstk script a drawn cell beside common.py, the shared helpers; `make layout` writes build/gds |
 | tables | gm/ID tables of the devices at the three corners, written by `make gmid` |
 | signoff | the sign-off configurations (the whole circuit and each drawn cell), the locked limits and the open items |
 | tests | pytest tests and the planted faults |
