@@ -21,7 +21,10 @@ MCON_PITCH = 0.36
 
 
 def strap_bar(cell, bar):
-    """Strap a group's gate bar with mcons along its li and met1 over them, out to its spine."""
+    """Strap a group's gate bar with mcons along its li and met1 over them, out to its spine.
+
+    li alone along the 7.8 um bar would put about 50 ohm in series with all twelve fingers.
+    """
     span = FINGERS * (VARACTOR_LENGTH + CONTACTED) - CONTACTED
 
     # Extra mcons sit at the pitch either side of the pad's own, inside the li that covers the licons.
