@@ -423,16 +423,29 @@ def function_figures(folder):
     }
 
 
-def startup_figures(folder):
-    imbalances, delays = [], []
-    for code in (0, 7):
+def edge_record(folder, code):
+    """Differential tank voltage that the en edge leaves alone, from the probe run with no kick."""
+    waves = read_wrdata(folder / f"startup_edge_{code}.dat", required=("edge_diff",))
+    return _samples(waves["time"], waves["edge_diff"])
+
+
+def startup_figures(folder, codes=(0, 7)):
+    """Start-up delay and the kick's own first peak, which is the main run less the en edge's part."""
+    imbalances, delays, edges = [], [], []
+    for code in codes:
         waves = read_wrdata(folder / f"startup_{code}.dat", required=TANK)
         time, settled = settled_oscillation(waves)
         diff = waves[TANK[0]] - waves[TANK[1]]
-        kick = first_peak(time, diff, T_ENABLE, settled.start, floor=KICK_TARGET / 10)
+        edge_time, edge = edge_record(folder, code)
+        kick_part = diff - np.interp(time, edge_time, edge)
+        kick = first_peak(time, kick_part, T_ENABLE, min(edge_time[-1], settled.start), floor=KICK_TARGET / 10)
         imbalances.append(abs(kick.value))
         delays.append(startup_time(time, diff, T_ENABLE, settled.swing))
-    figures = {"imbalance_mv": 1e3 * max(imbalances, key=lambda value: abs(value - KICK_TARGET))}
+        edges.append(float(np.max(np.abs(_from(edge_time, edge, T_ENABLE)[1]))))
+    figures = {
+        "imbalance_mv": 1e3 * max(imbalances, key=lambda value: abs(value - KICK_TARGET)),
+        "edge_mv": 1e3 * max(edges),
+    }
 
     # A start-up time from a kick of the wrong size is no measure of the row.
     if abs(figures["imbalance_mv"] / 1e3 - KICK_TARGET) <= KICK_TOLERANCE * KICK_TARGET:
@@ -445,10 +458,22 @@ class TuningRuns(NamedTuple):
     swings: list  # V peak to peak, every run
     currents: list  # A, every run
     excursions: list  # V, off units' switch nodes beyond the rails, every run with an off unit
+    tank_excursions: list  # V, tank nodes beyond the rails, every run
+    device_peaks: list  # V, largest tank node to rail voltage, every run
+
+
+def device_peak(high, low, supply):
+    """Largest voltage between a node range and either rail.
+
+    Every device on a tank node has its other terminal at a rail or between: the varactor's
+    channel at vtune (0 or vdd at the tuning ends), the PMOS pair's sources at vdd and the
+    NMOS pair's at the tail.
+    """
+    return max(high, supply - low)
 
 
 def read_tuning(folder):
-    runs = TuningRuns([], [], [], [])
+    runs = TuningRuns([], [], [], [], [], [])
     for code in CODES:
         off_bits = [bit for bit in range(3) if (code >> bit) & 1 == 0]
         off_nodes = tuple(name for bit in off_bits for name in switch_nodes(bit))
@@ -461,9 +486,13 @@ def read_tuning(folder):
             band.append(run.frequency)
             runs.swings.append(run.swing)
             runs.currents.append(supply_current(time, waves, *window))
+            supply = mean_over(time, waves["vdd"], *window)
+            high, low = node_range(time, waves, TANK, *window)
+            runs.tank_excursions.append(rail_excursion(high, low, supply))
+            runs.device_peaks.append(device_peak(high, low, supply))
             if off_nodes:
                 high, low = node_range(time, waves, off_nodes, *window)
-                runs.excursions.append(rail_excursion(high, low, mean_over(time, waves["vdd"], *window)))
+                runs.excursions.append(rail_excursion(high, low, supply))
         runs.bands.append(band)
     return runs
 
@@ -478,6 +507,8 @@ def tuning_figures(folder):
         "swing_vpp": min(runs.swings),
         "idd_ma": 1e3 * max(runs.currents),
         "switch_excursion_mv": 1e3 * max(runs.excursions),
+        "tank_excursion_mv": 1e3 * max(runs.tank_excursions),
+        "device_peak_v": max(runs.device_peaks),
     }
 
 
@@ -669,6 +700,7 @@ BENCHES = {
     "loopgain": loopgain_figures,
     "mirror": mirror_figures,
     "startup": startup_figures,
+    "startup_sampled": lambda folder: startup_figures(folder, codes=(7,)),
     "varactor": varactor_figures,
     "tuning": tuning_figures,
 }

@@ -331,13 +331,26 @@ def figures_of(result):
 T_ENABLE = 1.05e-9
 
 
-def startup_record(path, kick, tau, final=2.0, stop=60e-9):
-    """Logistic envelope from kick to final with time constant tau, starting at T_ENABLE."""
+def edge_ring(time, step):
+    """The en edge's own part: a ring of amplitude step from T_ENABLE, nothing before it."""
+    since = np.maximum(time - T_ENABLE, 0)
+    return np.where(time > T_ENABLE, step * np.sin(2 * math.pi * F_TANK * since + 1.0), 0)
+
+
+def startup_record(path, kick, tau, final=2.0, stop=60e-9, edge=0.2e-3):
+    """Logistic envelope from kick to final with time constant tau, starting at T_ENABLE, plus an edge ring.
+
+    The probe run of the en edge alone is written beside it, up to 1.5 ns on a grid of its own.
+    """
     time = uneven_time(stop)
     since = np.maximum(time - T_ENABLE, 0)
     envelope = final / (1 + (final / kick - 1) * np.exp(-since / tau))
     diff = np.where(time > T_ENABLE, envelope / 2 * np.sin(2 * math.pi * F_TANK * since), 0)
+    diff = diff + edge_ring(time, edge)
     write_wrdata(path, {"time": time, "xvco.tankp": 1 + diff / 2, "xvco.tankn": 1 - diff / 2})
+    probe_time = np.arange(0, 1.5e-9 + 1e-15, 5e-12)
+    write_wrdata(path.with_name(path.name.replace("startup_", "startup_edge_")),
+                 {"time": probe_time, "edge_diff": edge_ring(probe_time, edge)})
     quarter = 1 / (4 * F_TANK)
     first_peak = final / (1 + (final / kick - 1) * math.exp(-quarter / tau)) / 2
     return tau * math.log(9 * (final / kick - 1)), first_peak
@@ -360,8 +373,44 @@ def test_startup_prints_no_delay_for_a_wrong_kick(tmp_path, large_code):
     for code in (0, 7):
         startup_record(tmp_path / f"startup_{code}.dat", 3e-3 if code == large_code else 2e-3, 2e-9)
     figures = figures_of(run_measure("startup", tmp_path))
-    assert set(figures) == {"imbalance_mv"}
+    assert set(figures) == {"imbalance_mv", "edge_mv"}
     assert figures["imbalance_mv"] == pytest.approx(1.5, abs=0.1)
+
+
+@pytest.mark.parametrize("large_code", [0, 7])
+def test_startup_edge_takes_the_larger_code(tmp_path, large_code):
+    for code in (0, 7):
+        startup_record(tmp_path / f"startup_{code}.dat", 2e-3, 2e-9, edge=0.6e-3 if code == large_code else 0.1e-3)
+    figures = figures_of(run_measure("startup", tmp_path))
+    assert figures["edge_mv"] == pytest.approx(0.6, abs=0.01)
+
+
+# Both edge rings shift the sum's first peak by well over 10%, so the kick must be read apart from them.
+@pytest.mark.parametrize("edge", [0.6e-3, -0.6e-3])
+def test_startup_reads_the_kick_apart_from_the_edge(tmp_path, edge):
+    peaks = {}
+    for code in (0, 7):
+        _, peaks[code] = startup_record(tmp_path / f"startup_{code}.dat", 2e-3, 2e-9, edge=edge)
+    figures = figures_of(run_measure("startup", tmp_path))
+    assert figures["imbalance_mv"] == pytest.approx(1e3 * peaks[0], rel=0.01)
+    assert figures["edge_mv"] == pytest.approx(0.6, abs=0.01)
+    assert "startup_ns" in figures
+
+
+def test_startup_sampled_runs_code_111_alone(tmp_path):
+    delay, _ = startup_record(tmp_path / "startup_7.dat", 2e-3, 2.5e-9)
+    figures = figures_of(run_measure("startup_sampled", tmp_path))
+    assert figures["startup_ns"] == pytest.approx(1e9 * delay, abs=0.1)
+    assert run_measure("startup", tmp_path).returncode != 0
+
+
+def test_startup_fails_without_the_edge_probe(tmp_path):
+    for code in (0, 7):
+        startup_record(tmp_path / f"startup_{code}.dat", 2e-3, 2e-9)
+    (tmp_path / "startup_edge_7.dat").unlink()
+    result = run_measure("startup", tmp_path)
+    assert result.returncode != 0
+    assert "startup_edge_7.dat" in result.stderr
 
 
 def test_startup_fails_without_a_code(tmp_path):
@@ -378,7 +427,7 @@ def tuning_frequency(code, end):
     return 2.6e9 - 25e6 * code + (40e6 if end == "high" else 0)
 
 
-def tuning_record(path, frequency, amplitude=0.6, current=-0.9e-3, switches=(), supply=1.8, spike=None):
+def tuning_record(path, frequency, amplitude=0.6, current=-0.9e-3, switches=(), supply=1.8, spike=None, centre=1.0):
     """One run with the bank's switch nodes clipped flat between a low and a high level.
 
     switches maps a node such as sp0 to its levels, every other node sits between 0.4 V and 1.6 V.
@@ -389,8 +438,8 @@ def tuning_record(path, frequency, amplitude=0.6, current=-0.9e-3, switches=(), 
     sine = amplitude * np.sin(phase)
     vectors = {
         "time": time,
-        "xvco.tankp": 1 + sine,
-        "xvco.tankn": 1 - sine,
+        "xvco.tankp": centre + sine,
+        "xvco.tankn": centre - sine,
         "vsupply#branch": np.full_like(time, current),
         "viref#branch": np.full_like(time, 0.1e-3),
         "vdd": np.full_like(time, supply),
@@ -426,6 +475,8 @@ def test_tuning_figures(tmp_path, weak, hungry):
     assert figures["swing_vpp"] == pytest.approx(0.8, rel=1e-3)
     assert figures["idd_ma"] == pytest.approx(1.6, rel=1e-6)
     assert figures["switch_excursion_mv"] == pytest.approx(-200, abs=1e-3)
+    assert figures["tank_excursion_mv"] == pytest.approx(-200, abs=1e-3)
+    assert figures["device_peak_v"] == pytest.approx(1.6, abs=1e-6)
 
 
 def test_tuning_gap_is_negative(tmp_path):
@@ -849,3 +900,26 @@ def test_mirror_fails_on_a_reversed_reference_or_a_missing_record(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
     result = run_measure("mirror", tmp_path / "absent")
     assert result.returncode != 0 and result.stdout == ""
+
+
+# One run peaks 70 mV over a 1.98 V supply and another dips 120 mV below ground, each at either code.
+HIGH_PEAK = {"amplitude": 0.8, "centre": 1.25}
+LOW_DIP = {"amplitude": 0.9, "centre": 0.78}
+
+
+@pytest.mark.parametrize("first, second", [(HIGH_PEAK, LOW_DIP), (LOW_DIP, HIGH_PEAK)])
+def test_tuning_tank_excursion_takes_the_worst_run(tmp_path, first, second):
+    tuning_records(tmp_path, supply=1.98)
+    for (code, end), shape in (((1, "low"), first), ((6, "high"), second)):
+        tuning_record(tmp_path / f"tuning_{code}_{end}.dat", tuning_frequency(code, end), supply=1.98, **shape)
+    figures = figures_of(run_measure("tuning", tmp_path))
+    assert figures["tank_excursion_mv"] == pytest.approx(120, abs=0.1)
+    assert figures["device_peak_v"] == pytest.approx(1.98 + 0.12, abs=1e-4)
+
+
+def test_tuning_tank_excursion_above_vdd(tmp_path):
+    tuning_records(tmp_path, supply=1.98)
+    tuning_record(tmp_path / "tuning_0_high.dat", tuning_frequency(0, "high"), supply=1.98, **HIGH_PEAK)
+    figures = figures_of(run_measure("tuning", tmp_path))
+    assert figures["tank_excursion_mv"] == pytest.approx(70, abs=0.1)
+    assert figures["device_peak_v"] == pytest.approx(2.05, abs=1e-4)
