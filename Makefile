@@ -1,9 +1,13 @@
 PYTHON ?= python3
 SECTIONS := 10
 
-.PHONY: all tank tank-check gmid layout test typical crossings signoff plots layout-plots sweeps clean
+.PHONY: all setup tank tank-check gmid layout test typical crossings signoff plots layout-plots sweeps clean
 
 all: tank-check test
+
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # COIL LADDER
 tank:

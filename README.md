@@ -82,6 +82,13 @@ noise was estimated.
 
 ## Getting started
 
+The benches need ngspice, Magic, netgen and KLayout on the PATH, the sky130A PDK under
+$PDK_ROOT and the `signoff` command. The Python packages (numpy, pytest, gdstk, matplotlib) are
+listed in requirements.txt, and `make setup` installs them for the Python that the Makefile
+uses:
+
+    make setup
+
 The GDS of the drawn cells is built into build/gds and never committed, so `make layout` must
 run before any sign-off command. Run the whole circuit at typical, which builds the GDS first
 and prints the frequency (f_mid_ghz), the differential tank swing (tank_swing_vpp) and the
