@@ -14,8 +14,6 @@ xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * inverter's input, which passes over 80% of the tank swing and leaves about 7.5 fF on the tank node
 * (buffer bench cin_ff).
 xcc in gate sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-* met3 bottom plate on the gate side, estimated as in vco_bank (4.58 um square of met3)
-cplate gate vss 1.0f
 
 * FIRST INVERTER, SELF-BIASED
 * Low-threshold devices on both sides, because at slow_cold VT of nfet_01v8 and pfet_01v8 add up to 1.71 V
