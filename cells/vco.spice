@@ -16,7 +16,6 @@ xbufp tankp outp en vdd vss vco_buffer
 xbufn tankn outn en vdd vss vco_buffer
 
 * ESTIMATED WIRE LOADS
-* MIM bottom plates are estimated inside vco_bank and vco_buffer, beside their caps.
 * Core to coil ports, 15 fF differential
 cwire_tankp tankp vss 30f
 cwire_tankn tankn vss 30f
