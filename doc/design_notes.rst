@@ -462,3 +462,34 @@ Model flipping between two frequencies
   refined pass, three in the harmonic pass), which is smooth between them. The same point then
   settles at 2.4196 GHz and 1.1505 V, and test_pair_curve_is_continuous_between_records holds
   the curve to it.
+
+Start-up kick sized on the sum with the en edge
+-----------------------------------------------
+
+- Seen: the start-up bench over 20 mismatch samples at slow_cold (``signoff sim
+  signoff/vco.toml startup_sampled --corner slow_cold`` on the working tree that became
+  7621adc) printed no start-up time in 3 samples. Their first peaks read 0.39 to 0.43 mV
+  against the 1 mV target, although every probe run had been brought to 1 mV.
+- Cause: under mismatch the en edge couples a differential step of its own into the tank, up
+  to 0.34 mV. The first attempt sized the kick by three secant steps on the largest value of the
+  sum of both parts, but the measurement takes the first local extremum after en, and the en
+  edge's own ring put a kink of 0.43 mV on the rising flank before the kick's peak.
+- Fix: a probe with no kick records the en edge's part, and a probe with a 160 uA kick is
+  linearized onto the same time grid and the edge's part subtracted, so the kick is sized on its
+  own part. The measurement subtracts the recorded edge part from the main run in the same way
+  before it reads the first peak, and prints the edge's part as edge_mv. All 20 samples then
+  left from 0.9995 to 1.001 mV and started in 14.0 to 16.4 ns.
+
+Buffer input capacitance from the drawn gate node
+-------------------------------------------------
+
+- Seen: the first drawing of the buffer read cin_ff = 10.64 fF at typical on the buffer bench,
+  against 7.48 fF on the schematic. Magic gave the gate node 0.48 fF to en and 0.71 fF to enb.
+- Cause: the gate node ran on a met2 track beside the en and enb tracks, all under the MIM's
+  bottom plate, and Magic's fringe from met2 up to met3 is about three times that from li.
+- Fix: en and enb moved onto li, and the plate drops straight onto the shared strip of the
+  clamp and the pass gates just below the capm, with a met3 tab to the first inverter. On
+  commit 0e4589a the bench reads 10.31 fF. The rest is the 4.7 um plate's own fringe, the spine
+  and the first inverter's gate line, 2.8 fF a tank node above the schematic. The schematic's
+  estimated bottom plate (1.0 fF) was removed, because LVS refuses an ideal capacitor and the
+  extraction now carries the plate.
