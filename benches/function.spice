@@ -1,6 +1,7 @@
 * function: whole circuit at code 011 and vtune = vdd/2
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/vco_fixture.spice
+.include $ROOT/benches/vco_controls.spice
 .param bit2=0 bit1=1 bit0=1 tune=0.5
 .param t_enable=1n kick=32u
 

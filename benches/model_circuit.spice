@@ -1,6 +1,7 @@
 * model_circuit: the whole circuit at codes 000 and 111, vtune = 0, vdd/2 and vdd
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/vco_fixture.spice
+.include $ROOT/benches/vco_controls.spice
 .param bit2=0 bit1=0 bit0=0 tune=0
 .param t_enable=1n kick=32u
 

@@ -1,6 +1,7 @@
 * sweeps_circuit: the whole circuit at one bank code and vtune, a spot check of the model's sweep
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/vco_fixture.spice
+.include $ROOT/benches/vco_controls.spice
 .param t_enable=1n kick=32u
 
 .control

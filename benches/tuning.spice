@@ -1,6 +1,7 @@
 * tuning: every bank code at vtune = 0 and vtune = vdd
 .include $ROOT/cells/vco.spice
 .include $ROOT/benches/vco_fixture.spice
+.include $ROOT/benches/vco_controls.spice
 .param bit2=0 bit1=0 bit0=0 tune=0
 .param t_enable=1n kick=32u
 

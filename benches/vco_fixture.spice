@@ -12,20 +12,6 @@ xref_diode ref_gate ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=8 l
 xref_copy ref_out ref_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 viref ref_out iref 0
 
-* CONTROL PINS, 1 KOHM
-* The code and vtune hold their levels from the operating point, as they are set before en in
-* use. Bits that switched 0.9 ns before en left the drawn bank's tank ringing at 5 mV at code 111.
-ven en_drive 0 pulse(0 {vdd} {t_enable} 100p 100p 1 2)
-ren en_drive en 1k
-vb2 b2_drive 0 {bit2*vdd}
-rb2 b2_drive b2 1k
-vb1 b1_drive 0 {bit1*vdd}
-rb1 b1_drive b1 1k
-vb0 b0_drive 0 {bit0*vdd}
-rb0 b0_drive b0 1k
-vvtune vtune_drive 0 {tune*vdd}
-rvtune vtune_drive vtune 1k
-
 * MACRO
 xvco vdd 0 en iref b2 b1 b0 vtune outp outn vco
 
