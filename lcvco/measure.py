@@ -423,9 +423,9 @@ def function_figures(folder):
     }
 
 
-def edge_record(folder, code):
+def edge_record(path):
     """Differential tank voltage that the en edge leaves alone, from the probe run with no kick."""
-    waves = read_wrdata(folder / f"startup_edge_{code}.dat", required=("edge_diff",))
+    waves = read_wrdata(path, required=("edge_diff",))
     return _samples(waves["time"], waves["edge_diff"])
 
 
@@ -436,7 +436,7 @@ def startup_figures(folder, codes=(0, 7)):
         waves = read_wrdata(folder / f"startup_{code}.dat", required=TANK)
         time, settled = settled_oscillation(waves)
         diff = waves[TANK[0]] - waves[TANK[1]]
-        edge_time, edge = edge_record(folder, code)
+        edge_time, edge = edge_record(folder / f"startup_edge_{code}.dat")
         kick_part = diff - np.interp(time, edge_time, edge)
         kick = first_peak(time, kick_part, T_ENABLE, min(edge_time[-1], settled.start), floor=KICK_TARGET / 10)
         imbalances.append(abs(kick.value))
@@ -510,6 +510,148 @@ def tuning_figures(folder):
         "tank_excursion_mv": 1e3 * max(runs.tank_excursions),
         "device_peak_v": max(runs.device_peaks),
     }
+
+
+RUNNING_CODES = ("011", "100", "000", "111", "000")  # held between en's first rise and its fall
+CODE_DRIVES = ("b2_drive", "b1_drive", "b0_drive")
+FINAL_CYCLES = 20
+FREQUENCY_BAND = 1e-3
+SWING_BAND = 0.05
+STEP_SKEW = 0.5e-9  # s, bit edges closer than this are one step
+
+
+class Cycles(NamedTuple):
+    start: np.ndarray  # s, rising zero crossing
+    end: np.ndarray  # s, the next one
+    frequency: np.ndarray  # Hz
+    swing: np.ndarray  # V peak to peak
+
+
+class Settling(NamedTuple):
+    time: float  # s from the step
+    dip: float  # smallest cycle swing over the final swing
+
+
+def cycles_between(time, diff, start, end):
+    """Every whole cycle between rising zero crossings inside a window."""
+    time, diff = _samples(time, diff)
+    rising = _crossings(time, diff, 0.0, rising=True)
+    rising = rising[(rising >= start) & (rising <= end)]
+    if rising.size < 2:
+        raise MeasurementError(
+            f"{rising.size} rising zero crossings between {start:.6g} s and {end:.6g} s, no whole cycle")
+    bounds = np.searchsorted(time, rising, side="right")
+    swings = np.array([np.ptp(diff[first:stop]) for first, stop in zip(bounds[:-1], bounds[1:])])
+    return Cycles(start=rising[:-1], end=rising[1:], frequency=1 / np.diff(rising), swing=swings)
+
+
+def settling_after_step(time, diff, step, end, final_cycles=FINAL_CYCLES):
+    """Settling of the cycles from a code step to the end of its segment.
+
+    The final frequency and swing are the means over the segment's last cycles. The settling
+    time runs to the end of the last cycle outside either band, or to the start of the first
+    whole cycle if none is.
+    """
+    run = cycles_between(time, diff, step, end)
+    if run.frequency.size <= final_cycles:
+        raise MeasurementError(
+            f"{run.frequency.size} whole cycles between {step:.6g} s and {end:.6g} s, "
+            f"more than {final_cycles} are needed")
+    frequency = run.frequency[-final_cycles:].mean()
+    swing = run.swing[-final_cycles:].mean()
+    if not swing > 0:
+        raise MeasurementError(f"no swing in the last cycles before {end:.6g} s")
+
+    outside = np.flatnonzero((np.abs(run.frequency / frequency - 1) > FREQUENCY_BAND)
+                             | (np.abs(run.swing / swing - 1) > SWING_BAND))
+    if not outside.size:
+        settled = run.start[0]
+    elif outside[-1] >= run.frequency.size - final_cycles:
+        raise MeasurementError(
+            f"the step at {step:.6g} s has not settled before the last {final_cycles} cycles of its segment")
+    else:
+        settled = run.end[outside[-1]]
+    return Settling(time=float(settled - step), dip=float(run.swing.min() / swing))
+
+
+def enable_edges(time, drive, level):
+    """First rise, fall and second rise of the en drive."""
+    rising = _crossings(time, drive, level, rising=True)
+    falling = _crossings(time, drive, level, rising=False)
+    if rising.size != 2 or falling.size != 1 or not rising[0] < falling[0] < rising[1]:
+        raise MeasurementError(
+            f"en must rise, fall and rise again, it rises {rising.size} and falls {falling.size} times")
+    return rising[0], falling[0], rising[1]
+
+
+def code_segments(time, waves, level, start, end):
+    """Boundaries of the spans of one code between start and end, and the code in each.
+
+    Each bit's drive is read at its mid-level crossings, and a code is written b2 b1 b0.
+    """
+    edges = np.sort(np.concatenate([
+        np.concatenate((_crossings(time, waves[name], level, rising=True),
+                        _crossings(time, waves[name], level, rising=False)))
+        for name in CODE_DRIVES]))
+    if np.any((edges <= start) | (edges >= end)):
+        raise MeasurementError(
+            f"a code pin steps outside the span of en from {start:.6g} s to {end:.6g} s")
+    groups = np.split(edges, np.flatnonzero(np.diff(edges) > STEP_SKEW) + 1) if edges.size else []
+    steps = [float(group.mean()) for group in groups]
+    bounds = [start, *steps, end]
+    codes = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        middle = (first + last) / 2
+        codes.append("".join("1" if np.interp(middle, time, waves[name]) > level else "0"
+                             for name in CODE_DRIVES))
+    return bounds, tuple(codes)
+
+
+def off_switch_nodes(code):
+    return tuple(name for bit in range(3) if code[2 - bit] == "0" for name in switch_nodes(bit))
+
+
+def running_figures(folder):
+    """Settling after each bank code step, the swing's dip and the restart after en low and high again."""
+    waves = read_wrdata(folder / "running.dat",
+                        required=TANK + ("vdd", "en_drive") + CODE_DRIVES + ALL_SWITCH_NODES)
+    time, supply = _samples(waves["time"], waves["vdd"])
+    diff = waves[TANK[0]] - waves[TANK[1]]
+    level = mean_over(time, supply, time[0], time[-1]) / 2
+    enable, disable, restart = enable_edges(time, waves["en_drive"], level)
+    bounds, codes = code_segments(time, waves, level, enable, disable)
+    if codes != RUNNING_CODES:
+        raise MeasurementError(f"the code runs {', '.join(codes)}, the bench expects {', '.join(RUNNING_CODES)}")
+
+    # code segments
+    settles, dips, excursions = {}, [], []
+    for index, code in enumerate(codes):
+        start, end = bounds[index], bounds[index + 1]
+        if off_switch_nodes(code):
+            high, low = node_range(time, waves, off_switch_nodes(code), start, end)
+            excursions.append(rail_excursion(high, low, mean_over(time, supply, start, end)))
+        if index:
+            settling = settling_after_step(time, diff, start, end)
+            settles[f"settle_{codes[index - 1]}_{code}_ns"] = 1e9 * settling.time
+            dips.append(settling.dip)
+
+    # restart, with the kick read apart from the en edge as in the start-up bench
+    after = oscillation(*_from(time, diff, restart))
+    edge_time, edge = edge_record(folder / "running_edge.dat")
+    shift = restart - enable
+    kick_part = diff - np.interp(time - shift, edge_time, edge)
+    kick = first_peak(time, kick_part, restart, min(edge_time[-1] + shift, after.start), floor=KICK_TARGET / 10)
+
+    figures = {
+        "code_settle_ns": max(settles.values()),
+        **settles,
+        "dip_pct": 100 * min(dips),
+        "switch_excursion_mv": 1e3 * max(excursions),
+        "restart_imbalance_mv": 1e3 * abs(kick.value),
+    }
+    if abs(abs(kick.value) - KICK_TARGET) <= KICK_TOLERANCE * KICK_TARGET:
+        figures["restart_ns"] = 1e9 * startup_time(time, diff, restart, after.swing)
+    return figures
 
 
 def pair_figures(folder, record="pair.dat"):
@@ -697,6 +839,7 @@ BENCHES = {
     "pair": pair_figures,
     "pair_conductance": pair_conductance_figures,
     "powerdown": powerdown_figures,
+    "running": running_figures,
     "loopgain": loopgain_figures,
     "mirror": mirror_figures,
     "startup": startup_figures,

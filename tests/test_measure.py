@@ -2,6 +2,7 @@ import math
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 import pytest
@@ -923,3 +924,194 @@ def test_tuning_tank_excursion_above_vdd(tmp_path):
     figures = figures_of(run_measure("tuning", tmp_path))
     assert figures["tank_excursion_mv"] == pytest.approx(70, abs=0.1)
     assert figures["device_peak_v"] == pytest.approx(2.05, abs=1e-4)
+
+
+# CODE STEPS AND RESTART
+
+RUNNING_CODES = ("011", "100", "000", "111", "000")
+RUNNING_FREQUENCY = {"010": 2.48e9, "011": 2.445e9, "100": 2.41e9, "000": 2.55e9, "111": 2.305e9}
+RUNNING_STEPS = (20e-9, 45e-9, 70e-9, 95e-9)  # drive edges start, each crosses mid-level 50 ps later
+RUNNING_DISABLE, RUNNING_RESTART, RUNNING_STOP = 120e-9, 150e-9, 180e-9
+RUNNING_SWING = 2.4
+HALF_EDGE = 50e-12
+
+
+class Step(NamedTuple):
+    shift: float = 0.002  # frequency below the final one at the step, relative
+    tau: float = 0.5e-9  # s, its recovery
+    dip: float = 0.03  # swing below the final one at the step, relative
+    hold: float = 0.5e-9  # s, before the swing recovers
+    recovery: float = 0.5e-9  # s
+
+    def settle(self):
+        """When the frequency is within 0.1% and the swing within 5%, before cycle rounding."""
+        frequency = self.tau * math.log(self.shift / 1e-3) if self.shift > 1e-3 else 0
+        swing = self.hold + self.recovery * math.log(self.dip / 0.05) if self.dip > 0.05 else 0
+        return max(frequency, swing)
+
+
+def drive(time, levels, edges):
+    """A pin drive from levels[0], stepping to each next level over 100 ps from each edge."""
+    knots, values = [0.0], [levels[0]]
+    for edge, (before, after) in zip(edges, zip(levels[:-1], levels[1:])):
+        knots += [edge, edge + 2 * HALF_EDGE]
+        values += [before, after]
+    return np.interp(time, knots, values)
+
+
+def running_record(folder, steps=(Step(),) * 4, codes=RUNNING_CODES, switches=None, supply=1.8,
+                   kick=2e-3, restart_tau=1.5e-9, en_falls=True):
+    """Four code steps after a settled start, en low for 30 ns and a restart from a kick.
+
+    switches maps (segment, node) to a node's low and high peaks in that code segment. Other
+    off nodes swing between 0.5 V and 1.5 V, on nodes and every node after en falls beyond the rails.
+    """
+    time = uneven_time(RUNNING_STOP, shortest=2e-12, longest=6e-12)
+    bounds = (0.0, *(edge + HALF_EDGE for edge in RUNNING_STEPS), RUNNING_DISABLE + HALF_EDGE)
+    frequency = np.full_like(time, RUNNING_FREQUENCY[codes[0]])
+    swing = np.full_like(time, RUNNING_SWING)
+    for start, code, step in zip(bounds[1:-1], codes[1:], steps):
+        since = time - start
+        after = since >= 0
+        frequency[after] = RUNNING_FREQUENCY[code] * (1 - step.shift * np.exp(-since[after] / step.tau))
+        dip = step.dip * np.exp(-np.maximum(since[after] - step.hold, 0) / step.recovery)
+        swing[after] = RUNNING_SWING * (1 - dip)
+    phase = 2 * math.pi * np.concatenate(([0], np.cumsum(np.diff(time) * (frequency[1:] + frequency[:-1]) / 2)))
+    swing *= np.exp(-np.maximum(time - bounds[-1], 0) / 1e-9)
+    diff = swing / 2 * np.sin(phase)
+
+    # restart
+    restart = RUNNING_RESTART + HALF_EDGE
+    since = np.maximum(time - restart, 0)
+    if kick:
+        envelope = RUNNING_SWING / (1 + (RUNNING_SWING / kick - 1) * np.exp(-since / restart_tau))
+        diff += np.where(time > restart, envelope / 2 * np.sin(2 * math.pi * RUNNING_FREQUENCY["000"] * since), 0)
+
+    vectors = {"time": time, "xvco.tankp": 1.2 + diff / 2, "xvco.tankn": 1.2 - diff / 2,
+               "vdd": np.full_like(time, supply)}
+    en_edges = (1e-9, RUNNING_DISABLE, RUNNING_RESTART) if en_falls else (1e-9,)
+    vectors["en_drive"] = drive(time, (0, supply, 0, supply)[:len(en_edges) + 1], en_edges)
+    for position, name in enumerate(("b2_drive", "b1_drive", "b0_drive")):
+        vectors[name] = drive(time, [supply * int(code[position]) for code in codes], RUNNING_STEPS)
+
+    # Every node swings between 0.5 V and 1.5 V near the segment bounds, so no pattern leaks into a neighbour.
+    segment = np.searchsorted(bounds, time, side="right") - 1
+    nearest = np.min(np.abs(time[:, None] - np.array(bounds[1:])), axis=1)
+    fade = np.clip(nearest / 0.5e-9 - 1, 0, 1)
+    usual = 1.0 + 0.5 * np.sin(phase)
+    for bit in range(3):
+        for side in ("sp", "sn"):
+            node = f"{side}{bit}"
+            level = usual + fade * (time > bounds[-1]) * 0.5 * np.sin(phase)
+            for index, code in enumerate(codes):
+                if code[2 - bit] == "1":
+                    shape = 0.3 * np.sin(phase)
+                elif (index, node) in (switches or {}):
+                    low, high = switches[(index, node)]
+                    shape = (low + high) / 2 + (high - low) / 2 * np.sin(phase)
+                else:
+                    continue
+                inside = segment == index
+                level[inside] = (usual + fade * (shape - usual))[inside]
+            vectors[f"xvco.xbank.{node}"] = level
+    write_wrdata(folder / "running.dat", vectors)
+
+    probe_time = np.arange(0, 1.5e-9 + 1e-15, 5e-12)
+    write_wrdata(folder / "running_edge.dat", {"time": probe_time, "edge_diff": np.zeros_like(probe_time)})
+    if not kick:
+        return None, None
+    quarter = 1 / (4 * RUNNING_FREQUENCY["000"])
+    first_peak = RUNNING_SWING / (1 + (RUNNING_SWING / kick - 1) * math.exp(-quarter / restart_tau)) / 2
+    return restart_tau * math.log(9 * (RUNNING_SWING / kick - 1)), first_peak
+
+
+SLOW_BY_FREQUENCY = Step(shift=8e-3, tau=2e-9)
+SLOW_BY_SWING = Step(dip=0.4, hold=2e-9, recovery=3e-9)
+
+
+def test_running_figures(tmp_path):
+    steps = (SLOW_BY_FREQUENCY, Step(), SLOW_BY_SWING, Step())
+    restart, imbalance = running_record(tmp_path, steps)
+    figures = figures_of(run_measure("running", tmp_path))
+    assert set(figures) == {"code_settle_ns", "settle_011_100_ns", "settle_100_000_ns", "settle_000_111_ns",
+                            "settle_111_000_ns", "dip_pct", "switch_excursion_mv", "restart_imbalance_mv",
+                            "restart_ns"}
+    # 2 ln 8 = 4.16 ns and 2 + 3 ln 8 = 8.24 ns, each rounded up to a cycle end
+    assert figures["settle_011_100_ns"] == pytest.approx(1e9 * SLOW_BY_FREQUENCY.settle(), abs=0.5)
+    assert figures["settle_000_111_ns"] == pytest.approx(1e9 * SLOW_BY_SWING.settle(), abs=0.5)
+    assert figures["settle_100_000_ns"] < 1
+    assert figures["code_settle_ns"] == figures["settle_000_111_ns"]
+    assert figures["dip_pct"] == pytest.approx(60, abs=0.3)
+    assert figures["switch_excursion_mv"] == pytest.approx(-300, abs=1)
+    assert figures["restart_imbalance_mv"] == pytest.approx(1e3 * imbalance, rel=0.01)
+    assert figures["restart_ns"] == pytest.approx(1e9 * restart, abs=0.1)
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_running_takes_the_slowest_step_and_deepest_dip(tmp_path, slow):
+    steps = [Step(shift=4e-3, tau=1e-9, dip=0.1)] * 4
+    steps[slow] = Step(shift=1e-2, tau=2e-9, dip=0.25, hold=1.5e-9)
+    running_record(tmp_path, steps)
+    figures = figures_of(run_measure("running", tmp_path))
+    names = ["settle_011_100_ns", "settle_100_000_ns", "settle_000_111_ns", "settle_111_000_ns"]
+    assert figures["code_settle_ns"] == pytest.approx(1e9 * steps[slow].settle(), abs=0.5)
+    assert figures[names[slow]] == figures["code_settle_ns"]
+    assert figures[names[3 - slow]] == pytest.approx(1e9 * steps[3 - slow].settle(), abs=0.5)
+    assert figures["dip_pct"] == pytest.approx(75, abs=0.3)
+
+
+# Segment 1 holds code 100 and segment 2 code 000. Segment 3 holds 111, so its nodes are on.
+@pytest.mark.parametrize("switches", [
+    {(1, "sn1"): (-0.25, 1.5), (2, "sp2"): (0.5, 1.95), (3, "sp0"): (-0.6, 2.5)},
+    {(1, "sn1"): (-0.15, 1.5), (2, "sp2"): (0.5, 2.05), (3, "sp0"): (-0.6, 2.5)},
+])
+def test_running_switch_excursion_takes_the_worst_segment(tmp_path, switches):
+    running_record(tmp_path, switches=switches)
+    figures = figures_of(run_measure("running", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(250, abs=1)
+
+
+def test_running_switch_excursion_follows_vdd(tmp_path):
+    running_record(tmp_path, switches={(0, "sn2"): (0.5, 2.0)}, supply=1.98)
+    figures = figures_of(run_measure("running", tmp_path))
+    assert figures["switch_excursion_mv"] == pytest.approx(20, abs=1)
+
+
+def test_running_prints_no_restart_for_a_wrong_kick(tmp_path):
+    _, imbalance = running_record(tmp_path, kick=3e-3)
+    figures = figures_of(run_measure("running", tmp_path))
+    assert figures["restart_imbalance_mv"] == pytest.approx(1e3 * imbalance, rel=0.01)
+    assert "restart_ns" not in figures
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("absent", "cannot read"),
+    ("no edge probe", "running_edge.dat"),
+    ("no drive", "no vector b1_drive"),
+    ("garbled", "non-numeric"),
+    ("wrong code", "the bench expects"),
+    ("unsettled", "has not settled"),
+    ("no restart", "rising zero crossings"),
+    ("en once", "en must rise, fall and rise again"),
+])
+def test_running_fails_on_a_missing_or_garbled_record(tmp_path, damage, message):
+    steps = [Step()] * 4
+    if damage == "unsettled":
+        steps[2] = Step(shift=0.05, tau=6e-9)
+    running_record(tmp_path, steps, codes=("010", *RUNNING_CODES[1:]) if damage == "wrong code" else RUNNING_CODES,
+                   kick=None if damage == "no restart" else 2e-3, en_falls=damage != "en once")
+    path = tmp_path / "running.dat"
+    if damage == "absent":
+        path.unlink()
+    elif damage == "no edge probe":
+        (tmp_path / "running_edge.dat").unlink()
+    elif damage == "no drive":
+        path.write_text(path.read_text().replace("b1_drive", "b1_drivx", 1))
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[300] = lines[300].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    result = run_measure("running", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
