@@ -319,6 +319,78 @@ input capacitance of one buffer is 7.5 fF at typical and 2.44 GHz (``buffer`` bl
 cin_ff, same run). The other crossings of process, supply and temperature were run once outside
 CI on the schematics, and their figures are in the note "Corner crossings".
 
+Changes while running
+---------------------
+
+A PLL's band calibration steps the bank code while the macro runs, and a duty-cycled radio
+takes en low and high again. The running bench (benches/running.spice) holds vtune at vdd/2
+and steps the code 011 to 100, where every bit changes at once, then 100 to 000, 000 to 111 and
+111 to 000, each code held for 35 ns. It then takes en low for 50 ns and high again, with a
+1 mV differential kick sized as in the start-up bench. Every pin is driven through 1 kOhm with
+100 ps edges.
+
+A step has settled when every later cycle is within 0.1% of the new code's frequency and 5% of
+its swing, both taken as the mean of the code's last 20 cycles. Over those cycles the frequency
+of single cycles spread by at most 39 ppm, so the crossing interpolation is far inside the
+0.1% band. The figures below are from ``signoff sim signoff/vco.toml running --corner
+slow_cold`` and ``--corner fast_hot`` on commit e6eb035, with the pair, tail and bank extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - fast_hot
+   * - Settling after a code step, worst step (ns)
+     - at most 20
+     - 6.18
+     - 4.11
+   * - Settling, 011 to 100 (ns)
+     -
+     - 4.92
+     - 3.61
+   * - Settling, 100 to 000 (ns)
+     -
+     - 0.82
+     - 2.08
+   * - Settling, 000 to 111 (ns)
+     -
+     - 6.18
+     - 4.11
+   * - Settling, 111 to 000 (ns)
+     -
+     - 1.68
+     - 2.37
+   * - Smallest cycle swing after a step (% of the code's final swing)
+     -
+     - 85.2
+     - 98.9
+   * - Restart to 90% swing after 50 ns with en low (ns)
+     - at most 50
+     - 7.31
+     - 7.03
+   * - Kick's own first peak at the restart (mV)
+     - 1 mV within 10%
+     - 1.02
+     - 1.00
+   * - Off unit's switch node beyond the rails while the code steps (mV)
+     -
+     - 723
+     - 537
+
+The restart takes about half the start-up time from the operating point, because 50 ns with en
+low is too short for the tank's common mode to climb back. It is 0.91 V at the restart against
+1.35 V at the operating point at slow_cold, and 1.70 V against 1.98 V at fast_hot, so the pair
+has gain as soon as the tail conducts.
+
+A unit that turns off starts with its switch nodes at ground, and its capacitors carry the
+tank's swing onto them at once, so the first troughs after the step go 0.54 V (fast_hot) to
+0.72 V (slow_cold) below ground. The nodes stay below -0.1 V for up to 1 ns, until the devices
+on them have conducted enough charge to lift them to their off level (0.28 V to 1.40 V at
+slow_cold). This is far beyond the 100 mV that row bank_switch_swing allows an off unit with
+the code held, and it causes the swing's dip. No row judges it yet.
+
 Behavioural model
 -----------------
 
