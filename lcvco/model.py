@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +9,7 @@ from lcvco import ladder
 BOLTZMANN = 1.380649e-23  # J/K
 HARMONICS = (3, 5, 7)
 TANK_NODES = ("tankp", "tankn")
+COIL_PORTS = ("coilp", "coiln")  # behind a feed inductance, else the tank nodes themselves
 GROUND = "vss"
 TOP_CELL = "vco"
 
@@ -94,7 +95,54 @@ def top_cell_elements(path, nodes):
 
 def tank_elements(top_cell, coil=ladder.Coil(), sections=ladder.DEFAULT_SECTIONS):
     """The coil ladder from the generator's values and the top cell's own elements on the tank nodes."""
-    return ladder.tank_elements(coil, sections) + top_cell_elements(top_cell, TANK_NODES)
+    return Tank.read(top_cell, coil, sections).elements()
+
+
+def translated(coil):
+    """Coil B as a translated copy of coil A rather than its mirror image.
+
+    The ladder writes both coils from their tank node to the centre, so a differential current
+    runs through them in opposite senses and the mirror's mutual inductance subtracts, 2 L (1 - K).
+    A translated copy reverses one winding's sense against the other's, which in the ladder is
+    the coupling with its sign changed, 2 L (1 + K).
+    """
+    return replace(coil, coupling=-coil.coupling)
+
+
+def behind_feed(elements, inductance):
+    """Coil elements moved from the tank nodes to the coil ports, with a series inductance a side between."""
+    ports = dict(zip(TANK_NODES, COIL_PORTS))
+    moved = [replace(element, node1=ports.get(element.node1, element.node1),
+                     node2=ports.get(element.node2, element.node2)) if element.kind in "RCL" else element
+             for element in elements]
+    feeds = [ladder.Element(f"L_feed_{node}", node, port, inductance) for node, port in ports.items()]
+    return moved + feeds
+
+
+@dataclass(frozen=True)
+class Tank:
+    """The coils, the feed from the tank nodes to the coil ports, and the tank nodes' capacitance to ground.
+
+    The top cell holds only elements to ground, so the feed inductance and any wiring beyond the
+    top cell's estimates are set here.
+    """
+    top_cell: tuple  # the top cell's own elements on the tank nodes
+    coil: ladder.Coil = ladder.Coil()
+    sections: int = ladder.DEFAULT_SECTIONS
+    feed: float = 0.0  # H, in series from each tank node to its coil port
+    wiring: float = 0.0  # F, from each tank node to ground, beyond the top cell's
+
+    @classmethod
+    def read(cls, top_cell, coil=ladder.Coil(), sections=ladder.DEFAULT_SECTIONS):
+        return cls(tuple(top_cell_elements(top_cell, TANK_NODES)), coil, sections)
+
+    def elements(self):
+        coils = ladder.tank_elements(self.coil, self.sections)
+        if self.feed:
+            coils = behind_feed(coils, self.feed)
+        wiring = [ladder.Element(f"C_wiring_{node}", node, GROUND, self.wiring)
+                  for node in TANK_NODES if self.wiring]
+        return coils + list(self.top_cell) + wiring
 
 
 def differential_admittance(elements, frequency):
@@ -202,6 +250,10 @@ class Oscillator:
         self.tank = tank
         self.pair = pair
         self.load = load
+
+    def with_tank(self, tank):
+        """The same pair curve and block load across another tank, so that the balance can be solved again."""
+        return Oscillator(tank, self.pair, self.load)
 
     def passive(self, frequency, amplitude):
         """Everything across the tank but the pair's conductance."""

@@ -1,14 +1,15 @@
 import cmath
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lcvco.ladder import Element
+from lcvco.ladder import Coil, Element
 from lcvco.model import (BOLTZMANN, HARMONICS, Load, ModelError, NoiseRecord, Operating, Oscillator, PairCurve,
-                         PairRecord, differential_admittance, leeson, noise_factor, noise_terms, phase_noise,
-                         tank_elements, top_cell_elements)
+                         PairRecord, Tank, behind_feed, differential_admittance, leeson, noise_factor, noise_terms,
+                         phase_noise, tank_elements, top_cell_elements, translated)
 from lcvco.modelbench import HARMONIC_SPREAD
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -207,6 +208,63 @@ def test_missing_top_cell_is_rejected(tmp_path):
     path.write_text(TOP_CELL.read_text().replace(".ends vco", ""))
     with pytest.raises(ModelError, match="no .ends"):
         top_cell_elements(path, ("tankp", "tankn"))
+
+
+# FEED AND ORIENTATION
+
+def low_frequency_inductance(elements, frequency=1e6):
+    """Differential inductance from the impedance between tankp and tankn, well below resonance."""
+    return (1 / differential_admittance(elements, frequency)).imag / (2 * math.pi * frequency)
+
+
+def test_feed_on_an_ideal_lc_adds_twice_its_inductance():
+    # 10 nH behind 0.5 nH a side is 11 nH, and with 440 fF across it resonates at 2.28769 GHz
+    tank = behind_feed([Element("L1", "tankp", "tankn", 10e-9)], 0.5e-9) + [Element("C1", "tankp", "tankn", 440e-15)]
+    oscillator = Oscillator(tank, linear_pair(1e-3, 1e-3), Load(100e-6, 0.0))
+    assert oscillator.resonance(1.0, 2.3e9) == pytest.approx(2.28769e9, rel=1e-5)
+    assert oscillator.resonance(1.0, 2.3e9) == pytest.approx(resonance(11e-9, 440e-15), rel=1e-6)
+
+    # the same pair and load on the tank without a feed
+    bare = oscillator.with_tank(ideal_lc(across=440e-15, each_side=None))
+    assert bare.resonance(1.0, 2.3e9) == pytest.approx(resonance(10e-9, 440e-15), rel=1e-6)
+    assert bare.pair is oscillator.pair and bare.load is oscillator.load
+
+
+def test_feed_moves_only_the_tank_nodes_to_the_coil_ports():
+    elements = [Element("L1", "tankp", "mid", 1e-9), Element("R1", "mid", "tankn", 1.0),
+                Element("C1", "tankn", "vss", 1e-15), Element("K1", "L1", "L2", 0.1)]
+    assert behind_feed(elements, 0.2e-9) == [
+        Element("L1", "coilp", "mid", 1e-9), Element("R1", "mid", "coiln", 1.0),
+        Element("C1", "coiln", "vss", 1e-15), Element("K1", "L1", "L2", 0.1),
+        Element("L_feed_tankp", "tankp", "coilp", 0.2e-9), Element("L_feed_tankn", "tankn", "coiln", 0.2e-9)]
+
+
+def test_tank_feed_adds_twice_its_inductance_to_the_ladder():
+    tank = Tank.read(TOP_CELL)
+    fed = replace(tank, feed=0.1e-9)
+    added = low_frequency_inductance(fed.elements()) - low_frequency_inductance(tank.elements())
+    assert added == pytest.approx(0.2e-9, rel=1e-3)
+
+
+def test_translated_coil_adds_the_mutual_inductance():
+    # 2 L (1 - K) = 9.2448 nH for the mirror image and 2 L (1 + K) = 9.9552 nH for a translated copy
+    coil = Coil()
+    mirror = Tank.read(TOP_CELL, coil)
+    copy = Tank.read(TOP_CELL, translated(coil))
+    assert low_frequency_inductance(mirror.elements()) == pytest.approx(9.2448e-9, rel=1e-3)
+    assert low_frequency_inductance(copy.elements()) == pytest.approx(9.9552e-9, rel=1e-3)
+
+    assert translated(coil).coupling == -0.037
+    assert translated(translated(coil)) == coil
+
+
+def test_tank_wiring_adds_a_capacitor_on_each_tank_node():
+    # 10 fF a node is 5 fF across
+    tank = Tank.read(TOP_CELL)
+    wired = replace(tank, wiring=10e-15)
+    added = differential_admittance(wired.elements(), CHANNEL) - differential_admittance(tank.elements(), CHANNEL)
+    assert added == pytest.approx(1j * OMEGA * 5e-15, rel=1e-6)
+    assert tank.elements() == tank_elements(TOP_CELL)
 
 
 # HARMONIC VOLTAGES
