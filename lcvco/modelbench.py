@@ -4,7 +4,8 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ from lcvco.gmid import GmidError, parse_raw
 ROOT = Path(__file__).resolve().parents[1]
 TOP_CELL = ROOT / "cells" / "vco.spice"
 BENCHES = ROOT / "benches"
+LIMITS = ROOT / "signoff" / "vco.limits.toml"
 
 CODES = ("000", "111")
 TUNE_LABELS = {0.0: "vt0", 0.5: "vtmid", 1.0: "vtvdd"}  # vtune as a share of vdd
@@ -29,6 +31,18 @@ PAIR_KEPT_CYCLES = 4  # whole cycles read back from the end of each record
 BLOCK_KEPT_CYCLES = 9
 CIRCUIT_CYCLES = 20
 OFFSET = 1e6  # Hz, phase-noise offset
+
+EDGES = {"top": ("000", 1.0), "bottom": ("111", 0.0)}
+BAND_ROWS = {"top": ("tuning_high", "min"), "bottom": ("tuning_low", "max")}
+COIL_STEP = 0.01  # share of the coil inductance
+CAPACITANCE_STEP = 1e-15  # F, at each coil port or tank node
+FEED_STEP = 0.1e-9  # H a side
+
+# The harmonic pass's pair records end 3% above the balanced amplitude, and 0.3 nH of feed a
+# side raises the amplitude by about 2%, so the search stops there. An edge still inside at
+# the end prints 0.3.
+FEED_SEARCH = (-0.3e-9, 0.3e-9)  # H a side
+FEED_SEARCH_STEPS = 12
 
 NGSPICE_FAILURE = re.compile(r"error|fatal|abort|failed|too small|singular", re.IGNORECASE)
 
@@ -242,11 +256,16 @@ def scaled(parameters, amplitude):
 
 # MODEL PASSES
 
+def solved(oscillators, guesses):
+    return {key: oscillator.solve(guesses[key].frequency) for key, oscillator in oscillators.items()}
+
+
 class Bench:
     def __init__(self, folder, corner):
         self.folder = Path(folder)
         self.corner = corner
-        self.tank = model.tank_elements(TOP_CELL)
+        self.tank = model.Tank.read(TOP_CELL)
+        self.tank_elements = self.tank.elements()
         self.tail_lines = top_cell_lines(("ntail",))
         self.pair_lines = top_cell_lines(("ntail",) + model.TANK_NODES)
 
@@ -274,7 +293,7 @@ class Bench:
         guesses = {}
         for code, tune in points:
             load = self.load("survey", code, tune, SURVEY_FREQUENCY, amplitude, curve.common_mode(amplitude))
-            guesses[code, tune] = model.Oscillator(self.tank, curve, load).solve(SURVEY_FREQUENCY)
+            guesses[code, tune] = model.Oscillator(self.tank_elements, curve, load).solve(SURVEY_FREQUENCY)
         return guesses
 
     def refine(self, guesses):
@@ -290,12 +309,12 @@ class Bench:
                 guess = guesses[code, tune]
                 load = self.load("refined", code, tune, guess.frequency, guess.amplitude,
                                  curve.common_mode(guess.amplitude))
-                results[code, tune] = model.Oscillator(self.tank, curve, load).solve(guess.frequency)
+                results[code, tune] = model.Oscillator(self.tank_elements, curve, load).solve(guess.frequency)
         return results
 
-    def harmonic(self, fundamentals):
+    def harmonic_oscillators(self, fundamentals):
         """Each point again, its pair and blocks driven with the harmonics that its first balance predicts."""
-        results = {}
+        oscillators = {}
         for (code, tune), fundamental in fundamentals.items():
             label = point_label(code, tune)
             drive = fundamental.harmonics
@@ -303,8 +322,11 @@ class Bench:
             curve = self.pair_curve(f"harmonic_{label}", fundamental.frequency, amplitudes, drive)
             load = self.load("harmonic", code, tune, fundamental.frequency, fundamental.amplitude,
                              curve.common_mode(fundamental.amplitude), drive)
-            results[code, tune] = model.Oscillator(self.tank, curve, load).solve(fundamental.frequency)
-        return results
+            oscillators[code, tune] = model.Oscillator(self.tank_elements, curve, load)
+        return oscillators
+
+    def harmonic(self, fundamentals):
+        return solved(self.harmonic_oscillators(fundamentals), fundamentals)
 
     def circuit(self):
         folder = run_deck(self.folder / "circuit", BENCHES / "model_circuit.spice", self.corner, {})
@@ -356,12 +378,98 @@ def figures(results, fundamentals, circuit, noise_for, temperature):
     return values
 
 
+# INTEGRATION
+
+def band_edges(path):
+    """The top edge's minimum and the bottom edge's maximum in Hz, from the specification's tuning rows."""
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+        edges = {}
+        for edge, (name, key) in BAND_ROWS.items():
+            if rows[name]["unit"] != "GHz":
+                raise BenchError(f"{path}: row {name} is in {rows[name]['unit']}, not GHz")
+            edges[edge] = float(rows[name][key]) * 1e9
+    except OSError as error:
+        raise BenchError(f"cannot read the band's limits ({error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: no band edge in the tuning rows ({error!r})") from None
+    if not edges["bottom"] < edges["top"]:
+        raise BenchError(f"{path}: the bottom edge's limit is not below the top edge's")
+    return edges
+
+
+def edge_frequency(oscillator, tank, guess):
+    """The balance solved again on a changed tank, with the point's pair curve and block load."""
+    return oscillator.with_tank(tank.elements()).solve(guess).frequency
+
+
+def edge_shifts(oscillator, tank, base):
+    """One edge's shift in MHz for one step up of each coil and wiring quantity, keyed by quantity and step."""
+    coil = tank.coil
+    steps = {
+        ("coil_l", "pct"): replace(tank, coil=replace(coil, inductance=coil.inductance * (1 + COIL_STEP))),
+        ("coil_cp", "ff"): replace(tank, coil=replace(coil, port_capacitance=coil.port_capacitance + CAPACITANCE_STEP)),
+        ("wire_c", "ff"): replace(tank, wiring=tank.wiring + CAPACITANCE_STEP),
+        ("feed_l", "100ph"): replace(tank, feed=tank.feed + FEED_STEP),
+    }
+    return {key: (edge_frequency(oscillator, changed, base.frequency) - base.frequency) / 1e6
+            for key, changed in steps.items()}
+
+
+def feed_limit(oscillator, tank, base, limit, search=FEED_SEARCH, steps=FEED_SEARCH_STEPS):
+    """Feed a side that puts the top edge on its limit, by bisection over the search range.
+
+    Every edge falls as the feed grows. The range runs below zero, so that an edge already
+    under its limit gives a negative feed, the inductance it is short of. An edge still above
+    its limit at either end of the range gives that end.
+    """
+    def margin(feed):
+        return edge_frequency(oscillator, replace(tank, feed=feed), base.frequency) - limit
+
+    low, high = search
+    if margin(high) >= 0:
+        return high
+    if margin(low) < 0:
+        return low
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if margin(middle) >= 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def integration_figures(tank, oscillators, results, band):
+    """Both band edges, their shifts for each coil and wiring step, the translated coil B and the largest feed."""
+    translated = replace(tank, coil=model.translated(tank.coil))
+    values = {}
+    for edge, point in EDGES.items():
+        oscillator, base = oscillators[point], results[point]
+        values[f"edge_{edge}_ghz"] = base.frequency / 1e9
+        try:
+            values[f"edge_{edge}_translated_ghz"] = edge_frequency(oscillator, translated, base.frequency) / 1e9
+            for (quantity, step), shift in edge_shifts(oscillator, tank, base).items():
+                values[f"d_{quantity}_{edge}_mhz_{step}"] = shift
+            if edge == "top":
+                values["feed_max_nh"] = 1e9 * feed_limit(oscillator, tank, base, band["top"])
+        except model.ModelError as error:
+            raise model.ModelError(f"{edge} edge on a changed tank: {error}") from None
+    return values
+
+
 def run(folder, corner):
+    band = band_edges(LIMITS)
     bench = Bench(folder, corner)
     circuit = bench.circuit()
     fundamentals = bench.refine(bench.survey())
-    results = bench.harmonic(fundamentals)
-    return figures(results, fundamentals, circuit, bench.noise(), corner.temperature)
+    oscillators = bench.harmonic_oscillators(fundamentals)
+    results = solved(oscillators, fundamentals)
+    values = figures(results, fundamentals, circuit, bench.noise(), corner.temperature)
+    values.update(integration_figures(bench.tank, oscillators, results, band))
+    return values
 
 
 def main(argv=None):

@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lcvco import model
+from lcvco import ladder, model
 from lcvco.measure import MeasurementError
-from lcvco.modelbench import (BenchError, CircuitPoint, Corner, block_admittances, block_noise, circuit_point,
-                              code_bits, deck_text, drive_parameters, figures, main, noise_records, pair_record, run_deck,
-                              scaled, shorted_devices)
+from lcvco.modelbench import (EDGES, FEED_SEARCH, LIMITS, BenchError, CircuitPoint, Corner, band_edges,
+                              block_admittances, block_noise, circuit_point, code_bits, deck_text, drive_parameters,
+                              edge_shifts, feed_limit, figures, integration_figures, main, noise_records, pair_record,
+                              run_deck, scaled, shorted_devices)
 
 ROOT = Path(__file__).resolve().parents[1]
 SURVEY = 2.44e9
@@ -474,6 +475,150 @@ def test_main_fails_on_a_garbled_fundamental(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(name, value)
     assert main([str(tmp_path)]) == 1
     assert "harmonic_000_vt0_pct is nan" in capsys.readouterr().err
+
+
+# INTEGRATION
+
+def near_ideal_tank(resistance=1e-4):
+    """Two 5 nH coils of one section with next to no loss or port capacitance, and 880 fF on each tank node.
+
+    The mirror image is 2 L (1 - K) = 8 nH across and the tank 440 fF across, so 2.68256 GHz.
+    """
+    coil = ladder.Coil(inductance=5e-9, resistance=resistance, port_capacitance=1e-21, substrate_resistance=1e-4,
+                       coupling=0.2)
+    wiring = (ladder.Element("C_p", "tankp", "vss", 880e-15), ladder.Element("C_n", "tankn", "vss", 880e-15))
+    return model.Tank(wiring, coil, sections=1)
+
+
+def lc_frequency(inductance, capacitance):
+    return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+
+
+def near_ideal_oscillator(tank, load_capacitance=0.0, amplitudes=(0.8, 1.2, 1.6)):
+    """A pair of -2 mS + 1.6 mS/V A with no capacitance against a 100 uS load, so it balances near 1.1875 V."""
+    records = [model.PairRecord(amplitude, complex(-2e-3 + 1.6e-3 * amplitude), {3: 0j, 5: 0j, 7: 0j}, 0.9)
+               for amplitude in amplitudes]
+    return model.Oscillator(tank.elements(), model.PairCurve(records, SURVEY), model.Load(100e-6, load_capacitance))
+
+
+@pytest.fixture(scope="module")
+def near_ideal():
+    tank = near_ideal_tank()
+    oscillator = near_ideal_oscillator(tank)
+    return tank, oscillator, oscillator.solve(2.6e9)
+
+
+def test_near_ideal_tank_resonates_at_its_known_frequency(near_ideal):
+    _, _, base = near_ideal
+    assert base.frequency == pytest.approx(2.68256e9, rel=1e-5)
+    assert base.frequency == pytest.approx(lc_frequency(8e-9, 440e-15), rel=1e-6)
+    assert base.amplitude == pytest.approx(1.1875, rel=1e-4)
+
+
+def test_edge_shifts_known_answers(near_ideal):
+    tank, oscillator, base = near_ideal
+    shifts = edge_shifts(oscillator, tank, base)
+    f0 = base.frequency
+
+    # 1 fF on each node is 0.5 fF across, so df = -f0 dC / (2 C) = -2.68256 GHz x 0.5 / 880 = -1.524 MHz
+    assert shifts["wire_c", "ff"] == pytest.approx(-1.5242, rel=2e-3)
+    assert shifts["wire_c", "ff"] == pytest.approx((lc_frequency(8e-9, 440.5e-15) - f0) / 1e6, rel=1e-5)
+
+    # with one section the port capacitance at tankp and tankn adds as the wiring does, and at the centre not at all
+    assert shifts["coil_cp", "ff"] == pytest.approx(shifts["wire_c", "ff"], rel=1e-4)
+
+    # 1% more coil is f0 (1 / sqrt(1.01) - 1) = -13.313 MHz
+    assert shifts["coil_l", "pct"] == pytest.approx(-13.313, rel=1e-4)
+
+    # 0.1 nH a side makes 8.2 nH across, f0 (sqrt(8 / 8.2) - 1) = -32.916 MHz
+    assert shifts["feed_l", "100ph"] == pytest.approx(-32.916, rel=1e-4)
+
+
+def test_feed_limit_known_answers(near_ideal):
+    # (8 nH + 2 Lf) 440 fF = 1 / (2 pi f)^2 gives Lf = 0.25805 nH for 2.6 GHz and -0.05152 nH for 2.7 GHz
+    tank, oscillator, base = near_ideal
+    assert feed_limit(oscillator, tank, base, 2.6e9) == pytest.approx(0.25805e-9, abs=0.5e-12)
+    assert feed_limit(oscillator, tank, base, 2.7e9) == pytest.approx(-0.05152e-9, abs=0.5e-12)
+
+    # an edge that stays above or below its limit over the whole search gives the search's end
+    assert feed_limit(oscillator, tank, base, 2.3e9) == FEED_SEARCH[1]
+    assert feed_limit(oscillator, tank, base, 3.2e9) == FEED_SEARCH[0]
+
+
+def test_integration_figures_known_answers(near_ideal):
+    # the bottom edge carries 100 fF more load, so 540 fF across
+    tank, top, base = near_ideal
+    bottom = near_ideal_oscillator(tank, load_capacitance=100e-15)
+    oscillators = {EDGES["top"]: top, EDGES["bottom"]: bottom}
+    results = {EDGES["top"]: base, EDGES["bottom"]: bottom.solve(2.4e9)}
+    values = integration_figures(tank, oscillators, results, {"top": 2.6e9, "bottom": 2.36e9})
+
+    assert values["edge_top_ghz"] == pytest.approx(2.68256, rel=1e-5)
+    assert values["edge_bottom_ghz"] == pytest.approx(lc_frequency(8e-9, 540e-15) / 1e9, rel=1e-6)
+
+    # a translated coil B is 2 L (1 + K) = 12 nH across
+    assert values["edge_top_translated_ghz"] == pytest.approx(lc_frequency(12e-9, 440e-15) / 1e9, rel=1e-6)
+    assert values["edge_bottom_translated_ghz"] == pytest.approx(lc_frequency(12e-9, 540e-15) / 1e9, rel=1e-6)
+
+    # the bottom edge's 1 fF a node is 0.5 fF of 540 fF at 2.42147 GHz
+    assert values["d_wire_c_top_mhz_ff"] == pytest.approx(-1.5242, rel=2e-3)
+    assert values["d_wire_c_bottom_mhz_ff"] == pytest.approx(-1.1210, rel=2e-3)
+    assert values["feed_max_nh"] == pytest.approx(0.25805, abs=5e-4)
+    assert sorted(values) == sorted(
+        [f"edge_{edge}_ghz" for edge in EDGES] + [f"edge_{edge}_translated_ghz" for edge in EDGES]
+        + [f"d_{name}_{edge}_mhz_{step}" for edge in EDGES
+           for name, step in (("coil_l", "pct"), ("coil_cp", "ff"), ("wire_c", "ff"), ("feed_l", "100ph"))]
+        + ["feed_max_nh"])
+
+
+def test_changed_tank_beyond_the_pair_records_fails():
+    # 3.3 ohm a coil loses 363 uS at 8 nH and 242 uS at 12 nH, so translating coil B raises the
+    # amplitude from 0.96 V to 1.04 V, past the last record
+    tank = near_ideal_tank(resistance=3.3)
+    oscillator = near_ideal_oscillator(tank, amplitudes=(0.9, 0.96, 1.02))
+    base = oscillator.solve(2.6e9)
+    assert base.amplitude == pytest.approx(0.96, rel=2e-3)
+
+    oscillators = {point: oscillator for point in EDGES.values()}
+    results = {point: base for point in EDGES.values()}
+    with pytest.raises(model.ModelError, match="top edge on a changed tank: the pair's conductance does not cancel"):
+        integration_figures(tank, oscillators, results, {"top": 2.6e9, "bottom": 2.36e9})
+
+
+def test_band_edges_from_the_tuning_rows():
+    assert band_edges(LIMITS) == {"top": pytest.approx(2.52e9, rel=1e-12), "bottom": pytest.approx(2.36e9, rel=1e-12)}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("max = 2.36", "max = 2.36x"), "limits.toml"),
+    (('name = "tuning_high"', 'name = "tuning_top"'), "no band edge"),
+    (("min = 2.52", "minimum = 2.52"), "no band edge"),
+    (("max = 2.36", 'max = "low"'), "no band edge"),
+    (("max = 2.36", "max = 2.6"), "not below"),
+])
+def test_garbled_band_limits_fail(tmp_path, change, message):
+    path = tmp_path / "vco.limits.toml"
+    path.write_text(LIMITS.read_text().replace(*change, 1))
+    with pytest.raises(BenchError, match=message):
+        band_edges(path)
+
+
+def test_band_limits_in_another_unit_fail(tmp_path):
+    path = tmp_path / "vco.limits.toml"
+    text = LIMITS.read_text()
+    row = text.index('name = "tuning_low"')
+    path.write_text(text[:row] + text[row:].replace('unit = "GHz"', 'unit = "MHz"', 1))
+    with pytest.raises(BenchError, match="tuning_low is in MHz"):
+        band_edges(path)
+
+
+def test_main_fails_on_missing_band_limits(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr("lcvco.modelbench.LIMITS", tmp_path / "missing.toml")
+    monkeypatch.setattr("lcvco.modelbench.Bench", None)
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    assert main([str(tmp_path)]) == 1
+    assert "cannot read the band's limits" in capsys.readouterr().err
 
 
 # HARMONIC DRIVE
