@@ -594,6 +594,99 @@ required 2.36 GHz to 2.52 GHz.
 The three figures are redrawn by ``make plots RUN="..."`` from a sign-off run folder, and each
 prints the run that made it.
 
+Integration
+-----------
+
+The two coils sit outside the macro, one on each tank pin, and join at their centre tap. The
+band depends on them and on everything between the tank pins and the coil ports, so we give
+here what the macro assumes of them and how far each edge moves when they differ. The
+figures are the model's, with the balance solved again on the changed tank while the pair
+curve and block loads of the edge's point are held. The top edge is code 000 at vtune = vdd
+and the bottom edge is code 111 at vtune = 0.
+
+- Coil B must be the mirror image of coil A about the tank axis. The mutual inductance then
+  subtracts, and the tank sees 2L(1 - K) = 9.24 nH across (L = 4.8 nH, K = 0.037). A
+  translated copy adds it, 2L(1 + K) = 9.96 nH, which lowers both edges by 3.8% to 3.9% and
+  leaves the top edge at fast_hot_rchigh 63 MHz short of 2.52 GHz.
+- The feed is the pair of lines from the tank pins to the coil ports. The top cell carries
+  only their capacitance (cwire_tankp and cwire_tankn, 30 fF a node), because the model
+  reads only elements to ground from it. The model bench adds their series inductance itself.
+- Every quantity in the table lowers both edges as it grows. The top edge at fast_hot_rchigh
+  keeps 34 MHz on the model, and any excess between the tank pins and the coils is paid from
+  it. Alone, 23 fF more on each tank node, 2.6% more coil inductance, 11% more port
+  capacitance or 0.21 nH of feed a side uses it up.
+- The bottom edge at slow_cold_rclow keeps 49 MHz, and coils that come out lighter than
+  assumed spend it. Alone, 4.0% less coil inductance or 23% less port capacitance uses it up.
+
+Each shift is for one step up from the macro as it stands, and shifts of a few steps can be
+added. Each row is one figure that the model bench prints, with top or bottom in place of
+EDGE. The figures come from ``signoff sim signoff/vco.toml model --corner fast_hot_rchigh``
+and ``--corner slow_cold_rclow`` on commit 184c90b, after ``make layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 11 11 11 11
+
+   * - Quantity
+     - Printed figure
+     - fast_hot_rchigh, top
+     - fast_hot_rchigh, bottom
+     - slow_cold_rclow, top
+     - slow_cold_rclow, bottom
+   * - Band edge (GHz)
+     - edge_EDGE_ghz
+     - 2.5541
+     - 2.1679
+     - 2.6226
+     - 2.3107
+   * - Band edge with coil B translated (GHz)
+     - edge_EDGE_translated_ghz
+     - 2.4571
+     - 2.0855
+     - 2.5191
+     - 2.2202
+   * - Coil inductance L, +1% (MHz)
+     - d_coil_l_EDGE_mhz_pct
+     - -13.28
+     - -11.27
+     - -14.20
+     - -12.40
+   * - Coil port capacitance Cp, +1 fF at every port of 310 fF (MHz)
+     - d_coil_cp_EDGE_mhz_ff
+     - -1.03
+     - -0.62
+     - -1.00
+     - -0.70
+   * - Wiring to ground, +1 fF on each tank node (MHz)
+     - d_wire_c_EDGE_mhz_ff
+     - -1.46
+     - -0.89
+     - -1.54
+     - -1.05
+   * - Feed inductance, +0.1 nH a side (MHz)
+     - d_feed_l_EDGE_mhz_100ph
+     - -16.00
+     - -16.34
+     - -17.20
+     - -17.30
+   * - Largest feed a side with the top edge at 2.52 GHz or above (nH)
+     - feed_max_nh
+     - 0.214
+     -
+     - at least 0.30
+     -
+
+The bottom edge only falls with the feed, so the top edge alone sets the largest feed. The
+search for it stops at 0.3 nH a side, because a larger feed raises the amplitude past the pair
+records of the model's harmonic pass, and at slow_cold_rclow the top edge is still above
+2.52 GHz there. A negative figure means that the top edge is below 2.52 GHz with no feed at
+all. The model's top edge at fast_hot_rchigh is 2.1 MHz below the transistors', so its
+largest feed errs low.
+
+The varactor and buffers are still schematics, and their drawn wiring will replace the top
+cell's 30 fF estimate on each tank node. These figures will be rerun then, and the two
+commands above refill the table row by row.
+
 Use
 ---
 
