@@ -26,7 +26,9 @@ SURVEY_FREQUENCY = 2.44e9  # Hz
 SURVEY_AMPLITUDES = (0.7, 1.0, 1.3, 1.6)  # V, differential peak
 REFINED_AMPLITUDES = 4
 REFINED_MARGIN = 0.07  # share of amplitude added below and above the survey's range
-HARMONIC_SPREAD = (0.94, 1.0, 1.06)  # pair amplitudes of the harmonic pass, around the refined one
+# The harmonic balance lands about 3% above the refined amplitude, so the pass's pair records
+# are centred there, and a tank changed for the integration figures stays inside them.
+HARMONIC_SPREAD = (0.97, 1.03, 1.09)  # pair amplitudes of the harmonic pass, as shares of the refined one
 PAIR_KEPT_CYCLES = 4  # whole cycles read back from the end of each record
 BLOCK_KEPT_CYCLES = 9
 CIRCUIT_CYCLES = 20
@@ -38,10 +40,10 @@ COIL_STEP = 0.01  # share of the coil inductance
 CAPACITANCE_STEP = 1e-15  # F, at each coil port or tank node
 FEED_STEP = 0.1e-9  # H a side
 
-# The harmonic pass's pair records end 3% above the balanced amplitude, and 0.3 nH of feed a
-# side raises the amplitude by about 2%, so the search stops there. An edge still inside at
-# the end prints 0.3.
-FEED_SEARCH = (-0.3e-9, 0.3e-9)  # H a side
+# The harmonic pass's pair records end about 6% above the balanced amplitude, and 0.5 nH of feed
+# a side raises the amplitude by about 3.5%, so the search stops there. An edge still inside at
+# the end prints 0.5.
+FEED_SEARCH = (-0.5e-9, 0.5e-9)  # H a side
 FEED_SEARCH_STEPS = 12
 
 NGSPICE_FAILURE = re.compile(r"error|fatal|abort|failed|too small|singular", re.IGNORECASE)
