@@ -654,6 +654,19 @@ def running_figures(folder):
     return figures
 
 
+def band_edge_figures(folder):
+    """Frequency at the two points that set the band edges: code 000 at vtune = vdd and 111 at vtune = 0."""
+    figures = {}
+    for edge in ("top", "bottom"):
+        waves = read_wrdata(folder / f"edge_{edge}.dat", required=TANK)
+        figures[f"f_{edge}_ghz"] = settled_oscillation(waves)[1].frequency / 1e9
+    if not figures["f_top_ghz"] > figures["f_bottom_ghz"]:
+        raise MeasurementError(
+            f"code 000 at vtune = vdd runs at {figures['f_top_ghz']:.6g} GHz, not above code 111 at vtune = 0 "
+            f"({figures['f_bottom_ghz']:.6g} GHz)")
+    return figures
+
+
 def pair_figures(folder, record="pair.dat"):
     """Differential capacitance and conductance of the pair over the last 10 cycles of its drive."""
     waves = read_wrdata(folder / record, required=("time", "vdiff", "idiff"))
@@ -832,6 +845,7 @@ def mirror_figures(folder):
 
 
 BENCHES = {
+    "band_edges": band_edge_figures,
     "bank_cap": bank_cap_figures,
     "buffer": buffer_figures,
     "bufferstart": bufferstart_figures,

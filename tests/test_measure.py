@@ -1115,3 +1115,29 @@ def test_running_fails_on_a_missing_or_garbled_record(tmp_path, damage, message)
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+# BAND EDGES
+
+def test_band_edges(tmp_path):
+    tuning_record(tmp_path / "edge_top.dat", 2.561e9)
+    tuning_record(tmp_path / "edge_bottom.dat", 2.287e9)
+    figures = figures_of(run_measure("band_edges", tmp_path))
+    assert figures["f_top_ghz"] == pytest.approx(2.561, rel=1e-4)
+    assert figures["f_bottom_ghz"] == pytest.approx(2.287, rel=1e-4)
+
+
+def test_band_edges_fail_on_swapped_records(tmp_path):
+    tuning_record(tmp_path / "edge_top.dat", 2.287e9)
+    tuning_record(tmp_path / "edge_bottom.dat", 2.561e9)
+    result = run_measure("band_edges", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_band_edges_fail_without_a_record(tmp_path):
+    tuning_record(tmp_path / "edge_top.dat", 2.561e9)
+    result = run_measure("band_edges", tmp_path)
+    assert result.returncode != 0
+    assert "edge_bottom.dat" in result.stderr
+
