@@ -101,12 +101,6 @@ def vco_bank():
         via_cuts(cell, "met3", between(sign * reach, sign * (reach - 0.8), y0, y1))
         box(cell, "met4", *between(top.x1 if sign > 0 else top.x0, sign * edge, top.y0, top.y1))
 
-    # TANK SPINES
-    height = middle + FIXED_MIM / 2 + MIM_PLATE
-    for sign, net in ((-1, "tankp"), (1, "tankn")):
-        x0, x1 = sorted((sign * edge, sign * (edge + TANK)))
-        box(cell, "met4", x0, 0, x1, height)
-        port(cell, "met4", net, (x0 + x1) / 2, height - 1.0)
 
     # BIT INVERTERS
     # Each sits between its bit's two lines, input on the left and output on the right.
@@ -146,6 +140,15 @@ def vco_bank():
             port(cell, "met3", line, x, supply.y0 + 0.2)
     port(cell, "met1", "vdd", 0, (supply.y0 + supply.y1) / 2)
     port(cell, "met1", "vss", 0, (rails[0].y0 + rails[0].y1) / 2)
+
+    # TANK SPINES
+    # They run the cell's whole height, so that the spines of the cells above and below meet them.
+    height = middle + FIXED_MIM / 2 + MIM_PLATE
+    (_, bottom), _ = cell.bounding_box()
+    for sign, net in ((-1, "tankp"), (1, "tankn")):
+        x0, x1 = sorted((sign * edge, sign * (edge + TANK)))
+        box(cell, "met4", x0, bottom, x1, height)
+        port(cell, "met4", net, (x0 + x1) / 2, height - 1.0)
     return cell
 
 

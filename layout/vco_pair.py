@@ -24,7 +24,8 @@ WIRE = 0.26  # met2 links and crossings, which carry the same current
 THIN = 0.14  # met2 to the gates, which carry only their own charge
 PAD = Rect(-0.16, -0.145, 0.16, 0.145)  # via from a gate pad to met2, about its centre
 STACK = Rect(-0.185, -0.165, 0.185, 0.165)  # via stack up to met3
-SUPPLY = 1.2  # met4 vdd strap
+SPINE = 10.2  # |x| of the tank spines' inner edge, as on the bank
+TAB = 2.0  # met2 from the ntail strap to the cell's lower edge
 # Every source and drain strip has met1 along its whole width. With li alone the resistance
 # extraction put about 100 ohm between each finger's drain and its bus.
 EDGE_BAND = (0.05, 0.38)  # jumper landings, measured in from the diffusion's end
@@ -215,23 +216,30 @@ def vco_pair():
               gates=GATES, reserved={("bottom", sign * link): side_nets(sign)[0] for sign in (-1, 1)})
     axis_crossing(cell, pmos_busses["own"], pmos_busses["other"], middle_band(pmos), 2 * pitch)
 
-    # LINKS AND PORTS
+    # LINKS
     # Each link climbs over the source strip between the two middle B or A groups of its half.
     for sign in (-1, 1):
         x = sign * link
         box(cell, "met2", x - WIRE / 2, nmos_busses["own"][0], x + WIRE / 2, pmos_busses["own"][1])
+
+    # NTAIL TAB
+    # The strap reaches the cell's lower edge, where the tail's own tab meets it.
+    (_, bottom), (_, top) = cell.bounding_box()
+    box(cell, "met2", -TAB / 2, bottom, TAB / 2, ntail.y1)
+
+    # TANK SPINES
+    # Each spine meets its own PMOS bus, and crosses the other one.
+    for sign in (-1, 1):
+        net = side_nets(sign)[0]
+        x0, x1 = sorted((sign * SPINE, sign * (SPINE + TANK)))
+        box(cell, "met4", x0, bottom, x1, top)
         y0, y1 = pmos_busses["own"]
-        centre_x, centre_y = sign * (pmos.diffusion.x1 + 0.5 + TANK / 2), (y0 + y1) / 2
-        x0, x1 = sorted((sign * pmos.diffusion.x1, centre_x))
-        box(cell, "met2", x0, y0, x1, y1)
-        strap(cell, "met4", centred(centre_x, centre_y, Rect(-TANK / 2, -TANK / 2, TANK / 2, TANK / 2)),
-              to="met2", at=centred(centre_x, centre_y, Rect(-0.3, -0.3, 0.3, 0.3)))
-        port(cell, "met4", side_nets(sign)[0], centre_x, centre_y)
+        strap(cell, "met2", (x0, y0, x1, y1), to="met4")
+        port(cell, "met4", net, (x0 + x1) / 2, (bottom + top) / 2)
 
     # SUPPLIES
     rail = pmos.rails["top"]
-    strap(cell, "met4", (rail.x0, rail.y0, rail.x1, rail.y0 + SUPPLY), to="met1", at=rail)
-    port(cell, "met4", "vdd", 0, rail.y0 + SUPPLY / 2)
+    port(cell, "met1", "vdd", 0, (rail.y0 + rail.y1) / 2)
     port(cell, "met2", "ntail", 0, (ntail.y0 + ntail.y1) / 2)
     port(cell, "met1", "vss", 0, (nmos.rails["bottom"].y0 + nmos.rails["bottom"].y1) / 2)
     return cell

@@ -10,6 +10,7 @@ from common import box, mos_row, port, Rect, strap, via_cuts, write
 # both devices share one centroid and a gradient along the row does not move the 1:4.5 ratio.
 TAIL_UNITS = 22
 REFERENCE_UNITS = (4, 8, 13, 17)
+TAB = 2.0  # met2 from the ntail bus to the cell's lower edge, as on the pair
 MIRROR_WIDTH = 10.0
 MIRROR_LENGTH = 0.5
 SWITCH_WIDTH = 4.0
@@ -71,6 +72,11 @@ def vco_tail():
         strap(cell, "met1", (bar.pad.x0, bar.pad.y0, bar.pad.x1, enable.y1), to="met2",
               at=(bar.pad.x0, enable.y0, bar.pad.x1, enable.y1))
     box(cell, "met1", vss.x1, vss.y0, switch.rails["bottom"].x0, vss.y1)
+
+    # NTAIL TAB
+    # The bus reaches the cell's lower edge over the vss rail, where the pair's own tab meets it.
+    (_, bottom), _ = cell.bounding_box()
+    box(cell, "met2", -TAB / 2, bottom, TAB / 2, ntail.y1)
 
     # PORTS
     port(cell, "met2", "ntail", 0, (ntail.y0 + ntail.y1) / 2)
