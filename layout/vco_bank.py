@@ -143,12 +143,11 @@ def vco_bank():
 
     # TANK SPINES
     # They run the cell's whole height, so that the spines of the cells above and below meet them.
-    height = middle + FIXED_MIM / 2 + MIM_PLATE
-    (_, bottom), _ = cell.bounding_box()
+    (_, bottom), (_, top) = cell.bounding_box()
     for sign, net in ((-1, "tankp"), (1, "tankn")):
         x0, x1 = sorted((sign * edge, sign * (edge + TANK)))
-        box(cell, "met4", x0, bottom, x1, height)
-        port(cell, "met4", net, (x0 + x1) / 2, height - 1.0)
+        box(cell, "met4", x0, bottom, x1, top)
+        port(cell, "met4", net, (x0 + x1) / 2, top - 1.0)
     return cell
 
 
