@@ -22,3 +22,14 @@ def test_loopgain_deck_repeats_the_top_cell():
     deck = {tuple(rename.get(field, field) for field in element) for element in deck}
     missing = [element for element in top if element not in deck]
     assert not missing, f"elements of cells/vco.spice that benches/loopgain.spice lacks: {missing}"
+
+
+def test_macro_places_the_leaves_of_the_top_cell():
+    top = elements((ROOT / "cells/vco.spice").read_text(), ".subckt vco vdd vss en iref b2 b1 b0 vtune outp outn",
+                   ".ends vco")
+    macro = elements((ROOT / "cells/vco_core.spice").read_text(),
+                     ".subckt vco_core tankp tankn vdd vss en iref b2 b1 b0 vtune outp outn", ".ends vco_core")
+
+    # The coils and the estimated wire loads stay in the top cell.
+    leaves = [element for element in top if element[-1] != "vco_tank" and not element[0].lower().startswith("c")]
+    assert sorted(macro) == sorted(leaves)
