@@ -2,7 +2,8 @@ import sys
 
 import gdstk
 
-from common import port, write
+from common import port, TANK, write
+from vco_pair import SPINE
 from vco_wiring import extent, floorplan, TRACKS, SUPPLY, vco_wiring
 
 
@@ -16,8 +17,8 @@ def vco_core():
 
     # TANK PINS
     # The coils attach at the spines' upper ends.
-    for net, x in (("tankp", -11.2), ("tankn", 11.2)):
-        port(cell, "met4", net, x, top - 0.5)
+    for net, sign in (("tankp", -1), ("tankn", 1)):
+        port(cell, "met4", net, sign * (SPINE + TANK / 2), top - 0.5)
 
     # PIN EDGE
     for net, x in TRACKS.items():
