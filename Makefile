@@ -23,7 +23,7 @@ gmid:
 	$(PYTHON) -m lcvco.gmid build --corner all --output tables
 
 # CORE LAYOUT
-LAYOUT := vco_pair vco_tail vco_bank vco_varactor vco_buffer
+LAYOUT := vco_pair vco_tail vco_bank vco_varactor vco_buffer vco_wiring vco_core
 
 layout:
 	for cell in $(LAYOUT); do $(PYTHON) layout/$$cell.py --output build/gds || exit 1; done

@@ -140,10 +140,12 @@ def base_point():
 def test_top_cell_holds_the_wire_capacitors():
     elements = {element.name: (element.node1, element.node2, element.value)
                 for element in top_cell_elements(TOP_CELL, ("tankp", "tankn"))}
-    assert elements == {"cwire_tankp": ("tankp", "vss", pytest.approx(30e-15, rel=1e-9, abs=0)),
-                        "cwire_tankn": ("tankn", "vss", pytest.approx(30e-15, rel=1e-9, abs=0))}
+    assert elements == {"cwire_tankp": ("tankp", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
+                        "cwire_tankn": ("tankn", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
+                        "cfeed_tankp": ("tankp", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
+                        "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0))}
     tail = top_cell_elements(TOP_CELL, ("ntail",))
-    assert [element.value for element in tail] == [pytest.approx(5e-15, rel=1e-9, abs=0)]
+    assert [element.value for element in tail] == [pytest.approx(1.5e-15, rel=1e-9, abs=0)]
 
 
 def test_extra_capacitor_on_both_nodes_moves_f0_down(tmp_path, base_point):
@@ -166,21 +168,23 @@ def test_extra_capacitor_on_one_node_counts_a_quarter(tmp_path, base_point):
 
 def test_leaving_out_the_wire_capacitors_raises_f0(tmp_path, base_point):
     text = "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
-                   if not line.startswith(("cwire_tankp", "cwire_tankn")))
+                   if not line.startswith(("cwire_tankp", "cwire_tankn", "cfeed_tankp", "cfeed_tankn")))
     path = tmp_path / "vco.spice"
     path.write_text(text)
     point = solve_top_cell(path)
 
-    # 30 fF a side is 15 fF across
+    # 7.1 fF a side is 3.55 fF across
     assert point.frequency > base_point.frequency
-    assert point.frequency == pytest.approx(solve_top_cell(TOP_CELL, 185e-15).frequency, rel=1e-8)
+    assert point.frequency == pytest.approx(solve_top_cell(TOP_CELL, 196.45e-15).frequency, rel=1e-8)
 
 
 def test_continuation_lines_and_comments_are_read(tmp_path):
     path = with_line(tmp_path / "vco.spice", "* cextra tankp vss 1p\ncextra tankp vss $ inline\n+ 10f")
     values = {element.name: element.value for element in top_cell_elements(path, ("tankp", "tankn"))}
-    assert values == {"cwire_tankp": pytest.approx(30e-15, rel=1e-9, abs=0),
-                      "cwire_tankn": pytest.approx(30e-15, rel=1e-9, abs=0),
+    assert values == {"cwire_tankp": pytest.approx(2.1e-15, rel=1e-9, abs=0),
+                      "cwire_tankn": pytest.approx(2.1e-15, rel=1e-9, abs=0),
+                      "cfeed_tankp": pytest.approx(5e-15, rel=1e-9, abs=0),
+                      "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0),
                       "cextra": pytest.approx(10e-15, rel=1e-9, abs=0)}
 
 
