@@ -149,7 +149,7 @@ def save(figure, path, label, generator="lcvco/plots.py"):
     plt.close(figure)
 
 
-DRAWN_CELLS = ("vco_pair", "vco_tail", "vco_bank", "vco_varactor", "vco_buffer")
+DRAWN_CELLS = ("vco_pair", "vco_tail", "vco_bank", "vco_varactor", "vco_buffer", "vco_wiring", "vco_core")
 
 PLOTS = {
     "tuning_bands.png": plot_bands,
