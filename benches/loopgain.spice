@@ -32,9 +32,9 @@ xvaractor tankp tankn vtune 0 vco_varactor
 xtank tankp tankn 0 vco_tank
 xbufp tankp outp en vdd 0 vco_buffer
 xbufn tankn outn en vdd 0 vco_buffer
-cwire_tankp tankp 0 2.1f
-cwire_tankn tankn 0 2.1f
-cwire_ntail ntail 0 1.5f
+cline_tankp tankp 0 2.1f
+cline_tankn tankn 0 2.1f
+cline_ntail ntail 0 1.5f
 cfeed_tankp tankp 0 5f
 cfeed_tankn tankn 0 5f
 

@@ -19,9 +19,9 @@ xbufn tankn outn en vdd vss vco_buffer
 * The leaves' own extractions carry the tank spines. The macro's lines to the pin edge pass beside
 * them and add 2.09 fF to tankp, 1.65 fF to tankn and 1.5 fF to ntail in the flat extraction of
 * vco_core, so both tank nodes take the larger.
-cwire_tankp tankp vss 2.1f
-cwire_tankn tankn vss 2.1f
-cwire_ntail ntail vss 1.5f
+cline_tankp tankp vss 2.1f
+cline_tankn tankn vss 2.1f
+cline_ntail ntail vss 1.5f
 
 * FEED TO THE COIL PORTS
 * 50 um of 2 um met5 a side, at Magic's 6.32 aF/um2 and 38.85 aF/um over substrate.

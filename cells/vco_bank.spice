@@ -7,12 +7,11 @@
 * no bottom-plate capacitance, which the extraction of the drawn bank gives.
 
 * FIXED PAIR
-* 2 x 2.6 fF on 1.0 um x 1.0 um, the kit's smallest MIM, holds the band between the passive crossings
-* on the extracted core.
-* The drawn pair's and bank's wiring took the rest of the 2 x 28 fF that the schematics needed.
+* 2 x 3.4 fF on 1.15 um x 1.15 um centres the band between the passive crossings on the extracted
+* macro. The drawn wiring took the rest of the 2 x 28 fF that the schematics needed.
 * The two caps face opposite ways, so each tank node carries one bottom plate.
-xfixed_a tankp tankn sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
-xfixed_b tankn tankp sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
+xfixed_a tankp tankn sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xfixed_b tankn tankp sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
 
 * BIT 0, ONE UNIT
 * The hold devices take the inverted bit instead of vdd, so an on unit draws no current from the tank

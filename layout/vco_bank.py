@@ -8,7 +8,7 @@ from common import (
 
 
 UNIT_MIM = 4.0  # w = l of a switched unit, which the 15 fF step sets
-FIXED_MIM = 1.0  # w = l of the fixed pair, trimmed on the extracted core to the kit's smallest MIM
+FIXED_MIM = 1.15  # w = l of the fixed pair, which centres the band on the extracted macro
 BITS = (2, 2, 2, 2, 1, 1, 0)  # bit of each unit row from the bottom, rows of one bit share a bottom plate
 LINES = {"b2": -2.0, "b2_inv": -1.2, "b1": -0.4, "b1_inv": 0.4, "b0": 1.2, "b0_inv": 2.0}  # met3
 LINE = 0.4

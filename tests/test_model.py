@@ -140,8 +140,8 @@ def base_point():
 def test_top_cell_holds_the_wire_capacitors():
     elements = {element.name: (element.node1, element.node2, element.value)
                 for element in top_cell_elements(TOP_CELL, ("tankp", "tankn"))}
-    assert elements == {"cwire_tankp": ("tankp", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
-                        "cwire_tankn": ("tankn", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
+    assert elements == {"cline_tankp": ("tankp", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
+                        "cline_tankn": ("tankn", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
                         "cfeed_tankp": ("tankp", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
                         "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0))}
     tail = top_cell_elements(TOP_CELL, ("ntail",))
@@ -168,7 +168,7 @@ def test_extra_capacitor_on_one_node_counts_a_quarter(tmp_path, base_point):
 
 def test_leaving_out_the_wire_capacitors_raises_f0(tmp_path, base_point):
     text = "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
-                   if not line.startswith(("cwire_tankp", "cwire_tankn", "cfeed_tankp", "cfeed_tankn")))
+                   if not line.startswith(("cline_tankp", "cline_tankn", "cfeed_tankp", "cfeed_tankn")))
     path = tmp_path / "vco.spice"
     path.write_text(text)
     point = solve_top_cell(path)
@@ -181,8 +181,8 @@ def test_leaving_out_the_wire_capacitors_raises_f0(tmp_path, base_point):
 def test_continuation_lines_and_comments_are_read(tmp_path):
     path = with_line(tmp_path / "vco.spice", "* cextra tankp vss 1p\ncextra tankp vss $ inline\n+ 10f")
     values = {element.name: element.value for element in top_cell_elements(path, ("tankp", "tankn"))}
-    assert values == {"cwire_tankp": pytest.approx(2.1e-15, rel=1e-9, abs=0),
-                      "cwire_tankn": pytest.approx(2.1e-15, rel=1e-9, abs=0),
+    assert values == {"cline_tankp": pytest.approx(2.1e-15, rel=1e-9, abs=0),
+                      "cline_tankn": pytest.approx(2.1e-15, rel=1e-9, abs=0),
                       "cfeed_tankp": pytest.approx(5e-15, rel=1e-9, abs=0),
                       "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0),
                       "cextra": pytest.approx(10e-15, rel=1e-9, abs=0)}
