@@ -493,3 +493,74 @@ Buffer input capacitance from the drawn gate node
   and the first inverter's gate line, 2.8 fF a tank node above the schematic. The schematic's
   estimated bottom plate (1.0 fF) was removed, because LVS refuses an ideal capacitor and the
   extraction now carries the plate.
+
+Band edges on the extracted macro
+---------------------------------
+
+- Seen: with the varactor and the buffers drawn and extracted, and the top cell still holding
+  30 fF a tank node for the wiring between the cells, the tuning bench left 17.8 MHz above
+  2.52 GHz at fast_hot_rchigh and 61.7 MHz below 2.36 GHz at slow_cold_rclow (``signoff sim
+  signoff/vco.toml tuning`` at both crossings on commit dde6778). The drawn varactor added
+  4.9 fF and the drawn buffers 2.8 fF a tank node of wiring that the schematics lacked.
+- Cause: the band's position was set with the wiring estimate, and every femtofarad a tank
+  node costs about 0.1% of frequency. With resistance extracted the band rises by 15 to
+  66 MHz, most at the top edge, so the bottom edge needs the most room on that extraction.
+- First attempt: the assembled macro (commit 3714f66) measured what its lines add beside the
+  leaves' own extractions, 2.1 fF on tankp, 1.7 fF on tankn and 1.5 fF on ntail, which replaced
+  the 30 fF and 5 fF estimates. A feed of 5 fF a side to the coil ports was added. The edges
+  kept 49.5 MHz at the top and 38.7 MHz at the bottom (commit ab746b5), short of 40 MHz at the
+  bottom.
+- Second attempt: the fixed MIM pair grew from 1.0 um to 1.15 um, 2 x 0.7 fF more across the
+  tank, which moves the band down by about 4 MHz. The edges keep 43.9 MHz at the top and
+  41.5 MHz at the bottom on the capacitance extraction, and 67.9 MHz and 21.4 MHz with
+  resistance extracted (``signoff sim benches/rc_edges.toml band_edges`` at both crossings),
+  on the working tree that became commit 30bcb56.
+
+Tank spine split at the bank's top
+----------------------------------
+
+- Seen: the first LVS of vco_core found tankp and tankn each split into two nets, and both DRC
+  decks reported met4 spacing at y = 81.3 um.
+- Cause: the bank's spines stopped at the fixed pair's plate, 0.05 um below the bank's bounding
+  box, which ends at the upper band's met4 stub. The varactor placed on that box left a gap.
+- Fix: the bank's spines run from the bottom to the top of its bounding box. That also closes
+  the 4.1 um that the spines lacked over the bit inverters, where the pair's spines now meet
+  them.
+
+Macro's lines below the met3 area rule
+--------------------------------------
+
+- Seen: both DRC decks reported met3 minimum area (0.24 um2) at the via stacks of the macro's
+  lines to the pin edge.
+- Fix: the stacks are 0.7 um long (0.36 um wide at the buffer outputs), and the landing on the
+  buffers' 0.28 um en bus reaches past the bus.
+
+Outermost line taking the tank's fringe field
+---------------------------------------------
+
+- Seen: the outermost of the macro's lines on each side coupled about 2 fF to the tank node
+  on its side (2.08 fF from outp to tankp at x = -2.8 um, 2.44 fF at x = -3.5 um). With en
+  moved outside it, en took the coupling instead.
+- Cause: the lines sit between the tank spines and the axis, and the outermost one ends the
+  spine's fringe field that would otherwise reach vss.
+- Fix: none beyond keeping the lines straight. Moving the four through-lines within 1.4 um of
+  the axis over the bank halved the outermost coupling but lowered the total on tankp by only
+  0.16 fF, so the simpler straight tracks were kept and the top cell carries what they add.
+
+Switch nodes below ground when a unit turns off
+-----------------------------------------------
+
+- Seen: on the running bench (commit e6eb035), every unit that turns off while the macro runs
+  takes its switch nodes below ground. At slow_cold sp1 reaches -0.72 V 0.2 ns after the step
+  from 011 to 100, and at fast_hot sp2 reaches -0.54 V after 111 to 000. They stay below
+  -0.1 V for up to 1.0 ns and 0.4 ns, and the swing dips to 85% of its final value at
+  slow_cold. With the code held, the same nodes stay more than 190 mV inside the rails.
+- Cause: an on unit holds its switch nodes at ground through the switch and the pull-downs,
+  which open within about 100 ps when the bit falls. The MIMs then carry the tank's swing onto
+  nodes whose mean is still 0 V. The holds need several cycles to lift each node by about
+  0.9 V (about 30 fC), so the first troughs are stopped only by the junctions on the nodes.
+  The tuning bench sets the code before the operating point, so it never sees the step.
+- Fix: not built yet, and listed in signoff/pending. The plan is to drive the pull-downs from
+  the bit as now and the switch from a copy delayed by about 1 ns, so that the closed switch
+  shunts the differential swing while the holds lift both nodes together. Turn-on is delayed
+  by the same amount, far inside the 20 ns of row code_settle.
