@@ -500,7 +500,7 @@ Band edges on the extracted macro
 - Seen: with the varactor and the buffers drawn and extracted, and the top cell still holding
   30 fF a tank node for the wiring between the cells, the tuning bench left 17.8 MHz above
   2.52 GHz at fast_hot_rchigh and 61.7 MHz below 2.36 GHz at slow_cold_rclow (``signoff sim
-  signoff/vco.toml tuning`` at both crossings on commit dde6778). The drawn varactor added
+  signoff/vco.toml tuning`` at both crossings on commit c3c1c64). The drawn varactor added
   4.9 fF and the drawn buffers 2.8 fF a tank node of wiring that the schematics lacked.
 - Cause: the band's position was set with the wiring estimate, and every femtofarad a tank
   node costs about 0.1% of frequency. With resistance extracted the band rises by 15 to
