@@ -313,3 +313,115 @@ margin was 37 MHz), the off units' switch nodes in steady state, and start-up wi
 still settling at the en edge (16.1 ns). It did not check the model, phase noise, start-up with
 mismatch, tuning over every corner with resistance extracted, the varactor's and buffers'
 layout (they are not drawn), electromigration, antennas or substrate coupling.
+
+Review of the specification built
+---------------------------------
+
+Once every row was met with the pair, tail and bank extracted and the model written, one reader
+reviewed the landed design as at a tape-out review: the cells, benches, configurations, layout
+script, measurements, model and datasheet. Some of its cases were simulated outside the
+project's benches on the landed commit, and those decks are not part of the project. A second
+reader then checked the plan for the drawn macro against the benches, the model and the
+configurations. Both sets of findings are below, in our words, with what now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The band edges kept 36 MHz (top, fast_hot_rchigh) and 49 MHz (bottom, slow_cold_rclow)
+       with the fixed MIM pair already at the kit's smallest, while the varactor, the buffers
+       and the wiring between the cells were still schematics and a 30 fF estimate a node.
+     - serious
+     - The varactor, the buffers and the macro are drawn, the top cell carries only what the
+       macro's lines add and a coil feed estimate, and the fixed pair grew to 1.15 um to centre
+       the band. See "Band edges on the extracted macro" in the design notes.
+     - Rows tuning_low and tuning_high at every corner on the extracted leaves (CI); the band
+       margin table in the README.
+   * - T2
+     - The datasheet did not say what the macro assumes of its coils. A coil B placed as a
+       translated copy instead of a mirror image adds the mutual inductance instead of
+       subtracting it and moves the band down by about 3.8%, past the top edge.
+     - serious
+     - The model bench prints both edges with the coils as drawn and translated, and the
+       sensitivity of both edges to coil inductance, port capacitance, wiring capacitance and a
+       series feed, with the largest feed that keeps the band.
+     - The model bench at every corner (CI); the datasheet's integration table.
+   * - T3
+     - The tank peaked at 2.02 V at fast_hot, and the varactor's gate oxide holds that peak
+       against vtune = 0 every cycle, past the 1.95 V to which the kit's models hold. No row
+       bounded it.
+     - serious
+     - A project row bounds how far either tank node passes beyond the rails, and the tuning
+       bench prints the largest voltage between a tank node and either rail.
+     - Row tank_peak at every corner, and device_peak_v from the tuning bench (CI).
+   * - T4
+     - No bench stepped the bank code or en while the macro ran, as a PLL's band calibration
+       and a duty-cycled radio do.
+     - serious
+     - The running bench steps the code 011 to 100, 100 to 000, 000 to 111 and 111 to 000 while
+       running, then takes en low for 50 ns and high again with a 1 mV kick. It found the switch
+       nodes of a unit turning off going up to 0.72 V below ground, which is open.
+     - Rows code_settle and restart at slow_cold and fast_hot (CI); the item bank_switch_steps
+       in signoff/pending.
+   * - T5
+     - Over 20 mismatch samples at slow_cold the start-up bench printed no figure in 5, because
+       the en edge adds a differential step of its own and the first peak left the 10% window.
+     - serious
+     - The bench records the en edge's part in a probe with no kick, sizes the kick on its own
+       part, and the measurement reads the kick apart from the edge.
+     - Row startup_mismatch over 20 samples at slow_cold, code 111 (CI).
+   * - T6
+     - Sign-off extracts capacitance only, and the pair's gate and strip resistance took the
+       slow_cold loop gain from about 2.9 to 2.3.
+     - moderate
+     - A second configuration extracts every drawn leaf with resistance.
+     - Row loop_gain_rc over 40 samples at slow_cold in signoff/vco_rc.toml (CI).
+   * - P1
+     - A flat extraction of the macro in the whole-circuit benches would hide the pair from the
+       loop-gain meters and count the bank's and varactor's loss as active.
+     - serious
+     - The leaves join by abutment and stay the cells that the benches place. vco_core is signed
+       off in its own configuration only.
+     - signoff/vco_core.toml (drc, lvs, pex, row tank_symmetry) (CI).
+   * - P2
+     - A flat macro would break the model's block runs, dropping the wire estimates without
+       replacing them moves the model by 1.4% to 1.8%, and a series feed inductance in the top
+       cell stops the model.
+     - serious
+     - Each leaf's extraction holds its share of the rails. The top cell keeps the macro's line
+       loads and the feed as capacitances to ground, and the feed's inductance enters only the
+       integration table.
+     - Row model_agreement at every corner (CI).
+   * - P3
+     - Two planted faults patch the layout script that was split into one file a cell, and a
+       patch that no longer applies is an error, not a catch.
+     - serious
+     - tail_drains_swapped and pair_gates_on_drains were regenerated against the split files.
+     - The faults check of signoff/vco.toml and signoff/vco_tail.toml (CI).
+   * - P4
+     - With the pair's resistance extracted, code 000 at fast_hot_rchigh rose by 40 MHz, and
+       nothing checked the band on that extraction.
+     - serious
+     - The band edges are run on the resistance extraction as a design run, with at least
+       20 MHz kept at each edge.
+     - ``signoff sim benches/rc_edges.toml band_edges`` at both crossings, recorded in the
+       datasheet (not in CI).
+   * - P5
+     - The new rows, samples and configurations could take CI past 120 CPU minutes, too long
+       for a 2-core machine.
+     - serious
+     - The sampled start-up row runs code 111 alone at slow_cold, the running rows run at two
+       corners, and the new fault targets a short LVS.
+     - The CPU time of .ci/run, given in the README.
+
+The reader also found sound the measurements, which corner is which, mismatch drawn per
+device, the model not fitted to the circuit that judges it, and the common-centroid and mirrored
+layouts. Its own runs on the landed commit passed with the reference at -10% and +10%, at ss,
+1.62 V and 85 C, at ff, 1.98 V and -40 C, with a 1 us supply ramp and en tied high, and over
+a nine-point vtune sweep that was monotonic at typical and slow_cold.
