@@ -284,9 +284,11 @@ ran its own benches in a scratch folder. Its findings are below.
        -0.50 V for about 100 ps at fast_hot before the hold devices catch them. The
        bank_switch_swing row sees only the settled window.
      - minor
-     - None. The junctions conduct for about 100 ps at a code change, the oscillation goes on
-       and the frequency settles within about 1 ns. The bank code is static in use.
-     - The reviewer's code-change run (000 to 111 and back) at fast_hot, not committed.
+     - None at the time, because the bank code was taken as static in use. A band calibration
+       steps it while the macro runs (T4 below), and the running bench shows dips to -0.72 V
+       for up to 1 ns at slow_cold, so the case is open again.
+     - The running bench, which prints switch_excursion_mv at slow_cold and fast_hot (CI); the
+       item bank_switch_steps in signoff/pending.
    * - D3
      - The bit lines and their inverted copies run beside the axis, b2 nearer tankp and b0 nearer
        tankn, so each couples unequally into the two tank nodes (0.27 fF against 0.02 fF). A code
@@ -303,7 +305,8 @@ ran its own benches in a scratch folder. Its findings are below.
      - minor
      - None yet. The excess is 63 mV, at the highest supply and only at the peaks. A tail
        current that falls with the supply would remove it, and none has been designed.
-     - Open. No row bounds it, and the reviewer's run is not committed.
+     - Row tank_peak bounds the excursion at the five sign-off corners (T3 below). This corner
+       itself is not among them and is not run.
 
 The reviewer also found sound the common centroid of the pair and the tail, the dummies and
 device counts in the extracted netlists, the equal wiring of tankp and tankn in the pair and
