@@ -33,28 +33,13 @@ set wr_singlescale
 set wr_vecnames
 save xvco.tankp xvco.tankn vdd en_drive b2_drive b1_drive b0_drive xvco.xbank.sp0 xvco.xbank.sn0 xvco.xbank.sp1 xvco.xbank.sn1 xvco.xbank.sp2 xvco.xbank.sn2
 
-* EN EDGE ALONE
+* KICK PROBES
 * The restart kick is sized as in the start-up decks, on probes from the operating point at
 * code 000. The tank has rung down by the restart, but its common mode has not climbed back to the
 * operating point's, so the measurement reads the kick's peak again at the restart.
 alterparam stepped = 0
-alterparam kick = 0
-reset
-tran 5p 1.5n 0 5p
-let edge_diff = v(xvco.tankp) - v(xvco.tankn)
-linearize edge_diff
-set edge_plot = $curplot
-wrdata running_edge.dat edge_diff
-
-* KICK SIZED TO 1 MV
-alterparam kick = 160e-6
-reset
-tran 5p 1.5n 0 5p
-let probe_diff = v(xvco.tankp) - v(xvco.tankn)
-linearize probe_diff
-let kick_part = probe_diff - {$edge_plot}.edge_diff
-meas tran probe_peak max kick_part from=1.05n to=1.4n
-let kick_sized = 160e-6 * 1e-3 / probe_peak
+set edge_file = running_edge.dat
+.include $ROOT/benches/kick_probe.spice
 
 * STEPS AND RESTART
 alterparam restart_kick = $&kick_sized
