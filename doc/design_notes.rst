@@ -564,3 +564,17 @@ Switch nodes below ground when a unit turns off
   the bit as now and the switch from a copy delayed by about 1 ns, so that the closed switch
   shunts the differential swing while the holds lift both nodes together. Turn-on is delayed
   by the same amount, far inside the 20 ns of row code_settle.
+
+Model's harmonic records too narrow for a changed tank
+------------------------------------------------------
+
+- Seen: with the integration figures added to the model bench, a translated coil B or more
+  than about 0.4 nH of feed a side stopped the re-solved balance, because the amplitude left
+  the range of the pair records (development runs of ``signoff sim signoff/vco.toml model`` at
+  every corner on commit 184c90b, not cited elsewhere).
+- Cause: the harmonic pass recorded the pair at 0.94, 1.0 and 1.06 of the refined amplitude,
+  but its own balance lands 2.6% to 3.3% above the middle, which left 1.0% to 1.4% of headroom
+  above it.
+- Fix: the harmonic pass records the pair at 0.97, 1.03 and 1.09 of the refined amplitude,
+  centred where the balance lands, and the feed search runs to 0.5 nH a side. On commit cc1257a
+  model_agreement stayed at 0.21% or better at every corner, and every changed tank solved.
