@@ -571,7 +571,7 @@ Model's harmonic records too narrow for a changed tank
 - Seen: with the integration figures added to the model bench, a translated coil B or more
   than about 0.4 nH of feed a side stopped the re-solved balance, because the amplitude left
   the range of the pair records (development runs of ``signoff sim signoff/vco.toml model`` at
-  every corner on commit 184c90b, not cited elsewhere).
+  every corner, on working trees before commit 184c90b that were not committed as run).
 - Cause: the harmonic pass recorded the pair at 0.94, 1.0 and 1.06 of the refined amplitude,
   but its own balance lands 2.6% to 3.3% above the middle, which left 1.0% to 1.4% of headroom
   above it.
