@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SECTIONS := 10
 
-.PHONY: all setup tank tank-check gmid layout test typical crossings signoff plots layout-plots sweeps clean
+.PHONY: all setup tank tank-check gmid layout lines test typical crossings signoff plots layout-plots sweeps clean
 
 all: tank-check test
 
@@ -27,6 +27,17 @@ LAYOUT := vco_pair vco_tail vco_bank vco_varactor vco_buffer vco_wiring vco_core
 
 layout:
 	for cell in $(LAYOUT); do $(PYTHON) layout/$$cell.py --output build/gds || exit 1; done
+
+# MACRO'S LINES
+# Sign-off compares this copy with cells/vco_lines.spice, the leaf-joined top cell's line loads.
+# Both extractions are capacitance only, as signoff/vco.toml simulates the leaves.
+LEAVES := vco_pair vco_tail vco_bank vco_varactor vco_buffer
+
+lines:
+	signoff extract signoff/vco_core.toml vco_core --to build/lines/flat --out build/lines/logs/flat
+	signoff extract signoff/vco.toml $(LEAVES) --to build/lines/leaves --out build/lines/logs/leaves
+	$(PYTHON) -m lcvco.lines --flat build/lines/flat/vco_core.spice \
+		--leaves $(foreach cell,$(LEAVES),build/lines/leaves/$(cell).spice) --output build/lines/vco_lines.spice
 
 # TESTS
 test:

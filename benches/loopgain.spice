@@ -32,11 +32,15 @@ xvaractor tankp tankn vtune 0 vco_varactor
 xtank tankp tankn 0 vco_tank
 xbufp tankp outp en vdd 0 vco_buffer
 xbufn tankn outn en vdd 0 vco_buffer
-cline_tankp tankp 0 2.1f
-cline_tankn tankn 0 2.1f
-cline_ntail ntail 0 1.5f
+xlines tankp tankn ntail nbias en iref b2 b1 b0 vtune outp outn vdd 0 vco_lines
 cfeed_tankp tankp 0 5f
 cfeed_tankn tankn 0 5f
+
+* MACRO'S LINES
+* The generated lines of the top cell, wrapped so that their vss is this deck's ground.
+.subckt vco_lines tankp tankn ntail nbias en iref b2 b1 b0 vtune outp outn vdd vss
+.include $ROOT/cells/vco_lines.spice
+.ends vco_lines
 
 * DIVIDER INPUTS
 vsupply_ff ff_supply 0 {vdd}

@@ -15,13 +15,10 @@ xtank tankp tankn vss vco_tank
 xbufp tankp outp en vdd vss vco_buffer
 xbufn tankn outn en vdd vss vco_buffer
 
-* ESTIMATED WIRE LOADS
-* The leaves' own extractions carry the tank spines. The macro's lines to the pin edge pass beside
-* them and add 2.09 fF to tankp, 1.65 fF to tankn and 1.5 fF to ntail in the flat extraction of
-* vco_core, so both tank nodes take the larger.
-cline_tankp tankp vss 2.1f
-cline_tankn tankn vss 2.1f
-cline_ntail ntail vss 1.5f
+* MACRO'S LINES
+* What the flat extraction of vco_core holds beyond its leaves' own: the lines to the pin edge,
+* their couplings and the spines' share outside the leaves, written by make lines.
+.include vco_lines.spice
 
 * FEED TO THE COIL PORTS
 * 50 um of 2 um met5 a side, at Magic's 6.32 aF/um2 and 38.85 aF/um over substrate.

@@ -41,22 +41,49 @@ def spice_value(text):
     return value
 
 
-def top_cell_lines(path, cell=TOP_CELL):
-    """Element lines of one subcircuit, comments and continuation lines joined."""
-    lines, inside, found = [], False, False
+def _joined_lines(path):
+    """Lines of a netlist with comments dropped and continuation lines joined."""
+    lines = []
     for raw in Path(path).read_text().splitlines():
         line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if inside and lines:
+            if lines:
                 lines[-1] += " " + line[1:].strip()
             continue
+        lines.append(line)
+    return lines
+
+
+def _included(path, line):
+    """Element lines of a file that the top cell includes, which may hold no subcircuit of its own."""
+    words = line.split(maxsplit=1)
+    if len(words) != 2:
+        raise ModelError(f"{path}: cannot read '{line}'")
+    included = Path(path).parent / words[1].strip().strip("'\"")
+    if not included.is_file():
+        raise ModelError(f"{path}: included file {included} is missing")
+    lines = []
+    for inner in _joined_lines(included):
+        keyword = inner.split()[0].lower()
+        if keyword in (".subckt", ".ends"):
+            raise ModelError(f"{included}: a file included in the top cell holds '{inner}'")
+        lines.extend(_included(included, inner) if keyword == ".include" else [inner])
+    return lines
+
+
+def top_cell_lines(path, cell=TOP_CELL):
+    """Element lines of one subcircuit, comments and continuation lines joined, and included files followed."""
+    lines, inside, found = [], False, False
+    for line in _joined_lines(path):
         words = line.lower().split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
             inside, found = True, True
         elif words[0] == ".ends" and inside:
             inside = False
+        elif inside and words[0] == ".include":
+            lines.extend(_included(path, line))
         elif inside:
             lines.append(line)
     if not found:

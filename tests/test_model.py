@@ -14,6 +14,7 @@ from lcvco.modelbench import HARMONIC_SPREAD
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP_CELL = ROOT / "cells" / "vco.spice"
+LINES = ROOT / "cells" / "vco_lines.spice"
 CHANNEL = 2.4e9
 OMEGA = 2 * math.pi * CHANNEL
 
@@ -45,11 +46,24 @@ def resonance(inductance, capacitance):
     return 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
 
 
-def with_line(path, line):
-    """A copy of the top cell with one more line just before its .ends."""
+def with_line(path, line, lines=None):
+    """A copy of the top cell with one more line just before its .ends, beside a copy of its line loads."""
     text = TOP_CELL.read_text().replace(".ends vco", f"{line}\n.ends vco")
     path.write_text(text)
+    (path.parent / LINES.name).write_text(LINES.read_text() if lines is None else lines)
     return path
+
+
+def generated_loads(nodes):
+    """The generated line loads on some nodes, as the model must read them."""
+    found = {}
+    for line in LINES.read_text().splitlines():
+        if line.startswith("*"):
+            continue
+        name, first, second, value = line.split()
+        if first in nodes or second in nodes:
+            found[name] = (first, second, pytest.approx(float(value.rstrip("f")) * 1e-15, rel=1e-9, abs=0))
+    return found
 
 
 # DIFFERENTIAL ADMITTANCE
@@ -137,15 +151,39 @@ def base_point():
     return solve_top_cell(TOP_CELL)
 
 
-def test_top_cell_holds_the_wire_capacitors():
+def test_top_cell_holds_the_line_loads_and_the_feed():
     elements = {element.name: (element.node1, element.node2, element.value)
                 for element in top_cell_elements(TOP_CELL, ("tankp", "tankn"))}
-    assert elements == {"cline_tankp": ("tankp", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
-                        "cline_tankn": ("tankn", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
-                        "cfeed_tankp": ("tankp", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
-                        "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0))}
-    tail = top_cell_elements(TOP_CELL, ("ntail",))
-    assert [element.value for element in tail] == [pytest.approx(1.5e-15, rel=1e-9, abs=0)]
+    expected = generated_loads(("tankp", "tankn"))
+    assert {"cline_tankp_vss", "cline_tankn_vss"} <= set(expected)
+    expected.update({"cfeed_tankp": ("tankp", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
+                     "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0))})
+    assert elements == expected
+    tail = {element.name: (element.node1, element.node2, element.value)
+            for element in top_cell_elements(TOP_CELL, ("ntail",))}
+    assert tail == generated_loads(("ntail",))
+
+
+def test_included_file_with_a_subcircuit_is_rejected(tmp_path):
+    path = with_line(tmp_path / "vco.spice", "", lines=".subckt other a b\n.ends other\n")
+    with pytest.raises(ModelError, match="holds '.subckt other a b'"):
+        top_cell_elements(path, ("tankp", "tankn"))
+
+
+def test_missing_included_file_is_rejected(tmp_path):
+    path = with_line(tmp_path / "vco.spice", "")
+    (tmp_path / LINES.name).unlink()
+    with pytest.raises(ModelError, match="is missing"):
+        top_cell_elements(path, ("tankp", "tankn"))
+
+
+def test_included_loads_are_read(tmp_path):
+    path = with_line(tmp_path / "vco.spice", "", lines="cline_tankp_vss tankp vss 3f\n* note\ncline_a tankn\n+ vss 4f\n")
+    values = {element.name: element.value for element in top_cell_elements(path, ("tankp", "tankn"))}
+    assert values == {"cline_tankp_vss": pytest.approx(3e-15, rel=1e-9, abs=0),
+                      "cline_a": pytest.approx(4e-15, rel=1e-9, abs=0),
+                      "cfeed_tankp": pytest.approx(5e-15, rel=1e-9, abs=0),
+                      "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0)}
 
 
 def test_extra_capacitor_on_both_nodes_moves_f0_down(tmp_path, base_point):
@@ -168,24 +206,26 @@ def test_extra_capacitor_on_one_node_counts_a_quarter(tmp_path, base_point):
 
 def test_leaving_out_the_wire_capacitors_raises_f0(tmp_path, base_point):
     text = "".join(line for line in TOP_CELL.read_text().splitlines(keepends=True)
-                   if not line.startswith(("cline_tankp", "cline_tankn", "cfeed_tankp", "cfeed_tankn")))
+                   if not line.startswith(("cfeed_tankp", "cfeed_tankn")))
     path = tmp_path / "vco.spice"
     path.write_text(text)
+    (tmp_path / LINES.name).write_text("")
     point = solve_top_cell(path)
 
-    # 7.1 fF a side is 3.55 fF across
+    # each side's capacitance to ground counts a quarter across
+    sides = [element.value for element in top_cell_elements(TOP_CELL, ("tankp", "tankn"))
+             if element.node2 == "vss"]
     assert point.frequency > base_point.frequency
-    assert point.frequency == pytest.approx(solve_top_cell(TOP_CELL, 196.45e-15).frequency, rel=1e-8)
+    assert point.frequency == pytest.approx(solve_top_cell(TOP_CELL, 200e-15 - sum(sides) / 4).frequency, rel=1e-8)
 
 
 def test_continuation_lines_and_comments_are_read(tmp_path):
     path = with_line(tmp_path / "vco.spice", "* cextra tankp vss 1p\ncextra tankp vss $ inline\n+ 10f")
     values = {element.name: element.value for element in top_cell_elements(path, ("tankp", "tankn"))}
-    assert values == {"cline_tankp": pytest.approx(2.1e-15, rel=1e-9, abs=0),
-                      "cline_tankn": pytest.approx(2.1e-15, rel=1e-9, abs=0),
-                      "cfeed_tankp": pytest.approx(5e-15, rel=1e-9, abs=0),
-                      "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0),
-                      "cextra": pytest.approx(10e-15, rel=1e-9, abs=0)}
+    expected = {name: value for name, (_, _, value) in generated_loads(("tankp", "tankn")).items()}
+    assert values == dict(expected, cfeed_tankp=pytest.approx(5e-15, rel=1e-9, abs=0),
+                          cfeed_tankn=pytest.approx(5e-15, rel=1e-9, abs=0),
+                          cextra=pytest.approx(10e-15, rel=1e-9, abs=0))
 
 
 @pytest.mark.parametrize("line, message", [
@@ -210,6 +250,7 @@ def test_missing_top_cell_is_rejected(tmp_path):
         tank_elements(path)
 
     path.write_text(TOP_CELL.read_text().replace(".ends vco", ""))
+    (tmp_path / LINES.name).write_text(LINES.read_text())
     with pytest.raises(ModelError, match="no .ends"):
         top_cell_elements(path, ("tankp", "tankn"))
 
