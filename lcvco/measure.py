@@ -1,5 +1,6 @@
 import argparse
 import math
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -423,6 +424,25 @@ def function_figures(folder):
     }
 
 
+def flat_function_figures(folder):
+    """The function bench's figures on the flat macro, whose tail has no copy for the knee sweep."""
+    waves = read_wrdata(folder / "flat_function.dat", required=TANK + ("outp", "outn", "vdd") + SUPPLY)
+    time, settled = settled_oscillation(waves)
+    window = (settled.start, settled.end)
+    vdd = mean_over(time, waves["vdd"], *window)
+    swings = {name: clock_swing(time, waves[name], *window) for name in ("outp", "outn")}
+    duties = [duty(time, waves[name], vdd / 2, *window) for name in ("outp", "outn")]
+    return {
+        "f_mid_ghz": settled.frequency / 1e9,
+        "clock_swing_pct": 100 * min(swings.values()) / vdd,
+        "outp_swing_pct": 100 * swings["outp"] / vdd,
+        "outn_swing_pct": 100 * swings["outn"] / vdd,
+        "duty_pct": max(duties, key=lambda value: abs(value - 50)),
+        "tank_swing_vpp": settled.swing,
+        "total_ma": 1e3 * supply_current(time, waves, *window),
+    }
+
+
 def edge_record(path):
     """Differential tank voltage that the en edge leaves alone, from the probe run with no kick."""
     waves = read_wrdata(path, required=("edge_diff",))
@@ -667,6 +687,40 @@ def band_edge_figures(folder):
     return figures
 
 
+FLAT_EDGES = {1: "bottom", 0: "top"}  # edge_bit: code 111 from vtune = 0, code 000 from vtune = vdd
+
+
+def flat_band_edge_figures(folder, edge_bit):
+    """Frequency at the vtune rail and at the window's end of one band edge, and the swings there.
+
+    edge_bit is the corner's parameter as signoff sets it in SIGNOFF_EDGE_BIT.
+    """
+    try:
+        edge = FLAT_EDGES.get(float(edge_bit))
+    except (TypeError, ValueError):
+        edge = None
+    if edge is None:
+        raise MeasurementError(f"edge_bit must be 1 (bottom) or 0 (top), got {edge_bit!r}")
+    figures, tank, clocks = {}, [], []
+    for point in ("rail", "window"):
+        waves = read_wrdata(folder / f"edge_{point}.dat", required=TANK + ("outp", "outn", "vdd"))
+        time, settled = settled_oscillation(waves)
+        window = (settled.start, settled.end)
+        vdd = mean_over(time, waves["vdd"], *window)
+        figures[f"f_{edge}_{point}_ghz"] = settled.frequency / 1e9
+        tank.append(settled.swing)
+        clocks += [100 * clock_swing(time, waves[name], *window) / vdd for name in ("outp", "outn")]
+
+    # The window's end lies inside the band, nearer its middle than the rail.
+    rail, inside = figures[f"f_{edge}_rail_ghz"], figures[f"f_{edge}_window_ghz"]
+    if (inside <= rail) if edge == "bottom" else (inside >= rail):
+        raise MeasurementError(f"the {edge} edge runs at {rail:.6g} GHz at the rail and {inside:.6g} GHz "
+                               f"at the window's end, which is not nearer the band's middle")
+    figures["tank_swing_vpp"] = min(tank)
+    figures["clock_swing_pct"] = min(clocks)
+    return figures
+
+
 def pair_figures(folder, record="pair.dat"):
     """Differential capacitance and conductance of the pair over the last 10 cycles of its drive."""
     waves = read_wrdata(folder / record, required=("time", "vdiff", "idiff"))
@@ -850,6 +904,9 @@ BENCHES = {
     "buffer": buffer_figures,
     "bufferstart": bufferstart_figures,
     "function": function_figures,
+    "flat_band_edges": lambda folder: flat_band_edge_figures(folder, os.environ.get("SIGNOFF_EDGE_BIT")),
+    "flat_function": flat_function_figures,
+    "flat_startup": lambda folder: startup_figures(folder, codes=(7,)),
     "pair": pair_figures,
     "pair_conductance": pair_conductance_figures,
     "powerdown": powerdown_figures,

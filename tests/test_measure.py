@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -1141,3 +1142,97 @@ def test_band_edges_fail_without_a_record(tmp_path):
     assert result.returncode != 0
     assert "edge_bottom.dat" in result.stderr
 
+
+
+# FLAT MACRO
+
+def flat_function_record(folder, small_on_p):
+    function_record(folder, 50, 50, small_on_p)
+    path = folder / "function.dat"
+    path.rename(folder / "flat_function.dat")
+    (folder / "tail.dat").unlink()
+
+
+@pytest.mark.parametrize("small_on_p", [False, True])
+def test_flat_function_figures(tmp_path, small_on_p):
+    flat_function_record(tmp_path, small_on_p)
+    figures = figures_of(run_measure("flat_function", tmp_path))
+    small, full = 100 * 1.7 / 1.8, 100 * 1.8 / 1.8
+    assert figures["clock_swing_pct"] == pytest.approx(small, abs=0.01)
+    assert figures["outp_swing_pct"] == pytest.approx(small if small_on_p else full, abs=0.01)
+    assert figures["outn_swing_pct"] == pytest.approx(full if small_on_p else small, abs=0.01)
+    assert figures["f_mid_ghz"] == pytest.approx(2.4, rel=1e-4)
+    assert figures["tank_swing_vpp"] == pytest.approx(2.4, rel=1e-3)
+    assert "tail_headroom_mv" not in figures
+
+
+def test_flat_function_fails_without_outn(tmp_path):
+    flat_function_record(tmp_path, False)
+    path = tmp_path / "flat_function.dat"
+    path.write_text(path.read_text().replace("outn", "outx", 1))
+    result = run_measure("flat_function", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no vector outn" in result.stderr
+
+
+def flat_edge_record(path, frequency, clock_high=1.8, amplitude=0.6):
+    time = uneven_time(45 / frequency)
+    sine = amplitude * np.sin(2 * math.pi * frequency * time)
+    write_wrdata(path, {
+        "time": time,
+        "xvco.tankp": 1.0 + sine,
+        "xvco.tankn": 1.0 - sine,
+        "outp": clock(time, frequency, 50, 0.0, clock_high),
+        "outn": clock(time, frequency, 50, 0.0, 1.8, delay=0.2e-9),
+        "vdd": np.full_like(time, 1.8),
+    })
+
+
+def run_edges(folder, edge_bit):
+    return subprocess.run([sys.executable, "-m", "lcvco.measure", "flat_band_edges", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True, check=False,
+                          env=dict(os.environ, SIGNOFF_EDGE_BIT=edge_bit))
+
+
+@pytest.mark.parametrize("edge_bit, edge, rail, window", [("1", "bottom", 2.31e9, 2.35e9), ("0", "top", 2.60e9, 2.56e9)])
+def test_flat_band_edges(tmp_path, edge_bit, edge, rail, window):
+    flat_edge_record(tmp_path / "edge_rail.dat", rail)
+    flat_edge_record(tmp_path / "edge_window.dat", window, clock_high=1.62, amplitude=0.5)
+    figures = figures_of(run_edges(tmp_path, edge_bit))
+
+    # the smaller tank swing and clock of the two points
+    assert figures == {f"f_{edge}_rail_ghz": pytest.approx(rail / 1e9, rel=1e-4),
+                       f"f_{edge}_window_ghz": pytest.approx(window / 1e9, rel=1e-4),
+                       "tank_swing_vpp": pytest.approx(2.0, rel=1e-3),
+                       "clock_swing_pct": pytest.approx(90, abs=0.01)}
+
+
+@pytest.mark.parametrize("edge_bit, rail, window", [("1", 2.35e9, 2.31e9), ("0", 2.56e9, 2.60e9)])
+def test_flat_band_edges_fail_on_swapped_points(tmp_path, edge_bit, rail, window):
+    flat_edge_record(tmp_path / "edge_rail.dat", rail)
+    flat_edge_record(tmp_path / "edge_window.dat", window)
+    result = run_edges(tmp_path, edge_bit)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not nearer the band's middle" in result.stderr
+
+
+@pytest.mark.parametrize("edge_bit", [None, "", "2", "x"])
+def test_flat_band_edges_need_the_corner_edge(tmp_path, edge_bit):
+    flat_edge_record(tmp_path / "edge_rail.dat", 2.31e9)
+    flat_edge_record(tmp_path / "edge_window.dat", 2.35e9)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_EDGE_BIT"}
+    if edge_bit is not None:
+        environment["SIGNOFF_EDGE_BIT"] = edge_bit
+    result = subprocess.run([sys.executable, "-m", "lcvco.measure", "flat_band_edges", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, check=False, env=environment)
+    assert result.returncode != 0
+    assert "edge_bit must be 1 (bottom) or 0 (top)" in result.stderr
+
+
+def test_flat_band_edges_fail_without_the_window_point(tmp_path):
+    flat_edge_record(tmp_path / "edge_rail.dat", 2.31e9)
+    result = run_edges(tmp_path, "1")
+    assert result.returncode != 0
+    assert "edge_window.dat" in result.stderr
