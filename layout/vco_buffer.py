@@ -16,10 +16,14 @@ LONG = 2.0  # feedback transmission gate
 PAIR = 0.35  # pfet_01v8_lvt, the shortest that the kit bins
 VSS_TAP = 0.125  # its implant on the cell's edge
 N_BOTTOM = VSS_TAP + TAP + 0.3  # the implants just clear
-N_TOP = N_BOTTOM + 1.0  # top of the tallest nfet
+FIRST_N = 2.0  # widths of the first inverter's one finger
+FIRST_P = 4.5
+OUTPUT_N = 1.25  # and of the output inverter's two
+OUTPUT_P = 3.75
+N_TOP = N_BOTTOM + max(FIRST_N, OUTPUT_N)  # top of the tallest nfet
 CHANNEL = 1.4
 P_BOTTOM = N_TOP + CHANNEL
-P_TOP = P_BOTTOM + 2.25
+P_TOP = P_BOTTOM + max(FIRST_P, OUTPUT_P)
 MIM_BOTTOM = 1.4  # every met3 1.34 um from the capm of a bank placed below, and the capm from its met3
 VDD_TAP = P_TOP + 0.3
 EN_BUS = (0.19, 0.47)  # met2 over the vss rail
@@ -77,15 +81,15 @@ def vco_buffer():
     enable_n = mos_row(cell, "nfet_01v8", 0.42, LENGTH, "E", ENABLE_X, N_BOTTOM, gates=(), strip_metal=False)
     clamp = mos_row(cell, "nfet_01v8", 0.42, LENGTH, "C", GATE_X - 0.24, N_BOTTOM, gates=())
     pass_n = mos_row(cell, "nfet_01v8", 0.42, LONG, "F", (GATE_X + MID_X) / 2, N_BOTTOM, gates=())
-    first_n = mos_row(cell, "nfet_01v8_lvt", 1.0, LENGTH, "A", FIRST_X, N_BOTTOM, gates=(), strip_metal=False)
-    output_n = mos_row(cell, "nfet_01v8_lvt", 0.75, LENGTH, "BB", OUTPUT_X, N_BOTTOM, gates=())
+    first_n = mos_row(cell, "nfet_01v8_lvt", FIRST_N, LENGTH, "A", FIRST_X, N_BOTTOM, gates=(), strip_metal=False)
+    output_n = mos_row(cell, "nfet_01v8_lvt", OUTPUT_N, LENGTH, "BB", OUTPUT_X, N_BOTTOM, gates=())
     nfets = (enable_n, clamp, pass_n, first_n, output_n)
 
     # PFETS
     enable_p = mos_row(cell, "pfet_01v8", 0.84, LENGTH, "E", ENABLE_X, P_BOTTOM, gates=(), strip_metal=False)
     pass_p = mos_row(cell, "pfet_01v8", 0.42, LONG, "F", (GATE_X + MID_X) / 2, P_BOTTOM, gates=())
-    first_p = mos_row(cell, "pfet_01v8_lvt", 2.25, PAIR, "A", FIRST_X, P_BOTTOM, gates=(), strip_metal=False)
-    output_p = mos_row(cell, "pfet_01v8_lvt", 2.25, PAIR, "BB", OUTPUT_X, P_BOTTOM, gates=())
+    first_p = mos_row(cell, "pfet_01v8_lvt", FIRST_P, PAIR, "A", FIRST_X, P_BOTTOM, gates=(), strip_metal=False)
+    output_p = mos_row(cell, "pfet_01v8_lvt", OUTPUT_P, PAIR, "BB", OUTPUT_X, P_BOTTOM, gates=())
     pfets = (enable_p, pass_p, first_p, output_p)
 
     # IMPLANTS, WELL AND TAPS
@@ -145,10 +149,10 @@ def vco_buffer():
     mid_n, mid_p = first_n.strips[1], first_p.strips[1]
     mid_x = FIRST_X + 0.65
     box(cell, "li", first_n.strips[0] - 0.085, VSS_TAP + TAP, first_n.strips[0] + 0.085, N_BOTTOM)
-    box(cell, "li", first_p.strips[0] - 0.085, P_TOP, first_p.strips[0] + 0.085, VDD_TAP)
-    strip_contact(cell, mid_n, N_TOP - 0.4, N_TOP)
+    box(cell, "li", first_p.strips[0] - 0.085, first_p.diffusion.y1, first_p.strips[0] + 0.085, VDD_TAP)
+    strip_contact(cell, mid_n, first_n.diffusion.y1 - 0.4, first_n.diffusion.y1)
     strip_contact(cell, mid_p, P_BOTTOM, P_BOTTOM + 0.4)
-    link(cell, mid_n, N_TOP - 0.4, TRACKS["enb"] + 0.1)
+    link(cell, mid_n, first_n.diffusion.y1 - 0.4, TRACKS["enb"] + 0.1)
     link(cell, mid_p, P_BOTTOM - 0.35, P_BOTTOM + 0.4)
     box(cell, "met1", mid_p - 0.13, P_BOTTOM - 0.35, mid_x + 0.13, P_BOTTOM - 0.15)
     link(cell, mid_x, TRACKS["enb"] - 0.1, P_BOTTOM - 0.15)

@@ -14,8 +14,10 @@ from vco_varactor import vco_varactor
 
 # Every line to the pin edge runs on met4 down the tank axis, between the spines. The bit lines
 # start under the bank, the others come down from the varactor and the buffers. The tracks of the
-# lines that pass the bank clear the bit lines' via stacks by 0.4 um.
-TRACKS = {"outp": -2.8, "b2": -2.0, "en": -1.2, "b1": -0.4, "b0": 1.2, "vtune": 2.0, "outn": 2.8}
+# lines that pass the bank clear the bit lines' via stacks by 0.4 um. The clocks take the outer
+# tracks, 1.1 um from b2 and 2.7 um from vtune, which sits between the bit lines b1 and b0, so a
+# clock's line couples to no tuning input across a 0.4 um gap.
+TRACKS = {"outp": -3.4, "b2": -2.0, "en": -1.2, "b1": -0.4, "vtune": 0.4, "b0": 1.2, "outn": 3.4}
 LINE = 0.4
 LANDING = 0.7  # via stack of a line, along it, long enough for the met3 area rule
 SUPPLY = (21.0, 22.0)  # |x| of the vdd (left) and vss (right) met4 columns, clear of the pair's well
