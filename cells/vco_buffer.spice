@@ -10,9 +10,9 @@ xclamp gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * COUPLING
 * The first inverter is AC coupled and biased at its own trip point, so the duty cycle does not follow the
-* tank common mode, which moves by about half a volt over the corners. 40 fF is several times the
-* inverter's input, which passes over 80% of the tank swing and leaves about 7.5 fF on the tank node
-* (buffer bench cin_ff).
+* tank common mode, which moves by about half a volt over the corners. 40 fF is three times the
+* inverter's input of about 13 fF by the tables, which passes about 75% of the tank swing and leaves
+* 14.2 fF on the tank node (signoff sim signoff/vco.toml buffer --corner typical, cin_ff, commit 7a929b2).
 xcc in gate sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * FIRST INVERTER, SELF-BIASED

@@ -578,3 +578,36 @@ Model's harmonic records too narrow for a changed tank
 - Fix: the harmonic pass records the pair at 0.97, 1.03 and 1.09 of the refined amplitude,
   centred where the balance lands, and the feed search runs to 0.5 nH a side. On commit cc1257a
   model_agreement stayed at 0.21% or better at every corner, and every changed tank solved.
+
+Clock swing on the flat macro with resistance
+---------------------------------------------
+
+- Seen: on vco_core extracted whole with resistance (``signoff sim signoff/vco_flat.toml
+  flat_function --corner slow_cold``, the bench of commit 4f08eee on the layout of 5338d74)
+  the clock swing was 60.5% on outp and 58.6% on outn, with a duty cycle of 67.6%. The output
+  inverter's drains stopped at 0.54 V and 1.52 V, while its supply moved by under 40 mV and
+  mid swung from about 0.27 V to 1.28 V, as on the leaves.
+- Cause: between the output devices' drains and the pin the flat extraction holds 216 Ohm to
+  221 Ohm from each drain to one node that carries the line's whole capacitance, then 20.8 Ohm
+  of met4 to the pin. That resistance is not the cause. With those resistors shorted the drains
+  still stopped at 0.53 V and 1.52 V, while with the line's capacitance on outp and outn taken
+  out they reached 0.02 V and 1.67 V (development runs of that deck, 30 ns, not committed). The
+  output inverter was slew limited. With mid swinging only about 1 V, neither output device saw
+  full drive, and the output was a triangle that turned round before either rail. Each
+  femtofarad then cost several percent of swing. One buffer extracted with resistance, on a
+  2.5 GHz sine from 0.41 V to 1.55 V like the slow_cold tank node and loaded by the divider pin
+  and 10 fF, swung 100.5%, 77.5% and 66.7% with 0, 10 fF and 15 fF more (a development deck,
+  not committed). The flat macro's lines added about 15 fF to outp (4.1 fF of it to b2, 4.0 fF
+  to en) and 17 fF to outn (9.4 fF to vtune).
+- Fix: the first inverter is twice as wide (2 um and 4.5 um, the same ratio and trip point), so
+  mid swings from 0.24 V to 1.44 V at slow_cold in the same deck. The output inverter is
+  2.5 um and 7.5 um. The clock lines moved to the outer tracks at 3.4 um from the axis and
+  vtune to 0.4 um, between b1 and b0, which cut outn to vtune from 9.4 fF to 2.2 fF, outp to b2
+  from 4.1 fF to 2.2 fF and outp to en from 4.0 fF to 3.0 fF (cells/vco_lines.spice). The
+  same deck then swings 102.8% and 99.9% with 10 fF and 15 fF more.
+- Result: on the flat macro with resistance the clock swing is 98.4% at typical, 99.5% at
+  slow_cold and 94.3% at fast_hot, and on the leaves joined by name with the macro's lines in
+  the top cell 100.9% to 106.1% at the five corners of signoff/vco.toml (commit 7a929b2).
+- Cost: the wider first inverter takes 14.2 fF from each tank node against 10.3 fF before
+  (buffer bench cin_ff at typical), which lowers the band by about 0.2%, and the two buffers
+  draw 0.48 mA against 0.31 mA at typical. outn still couples 2.2 fF to vtune and 1.2 fF to b0.
