@@ -15,7 +15,7 @@ from vco_varactor import vco_varactor
 # Every line to the pin edge runs on met4 down the tank axis, between the spines. The bit lines
 # start under the bank, the others come down from the varactor and the buffers. The tracks of the
 # lines that pass the bank clear the bit lines' via stacks by 0.4 um. The clocks take the outer
-# tracks, 1.1 um from b2 and 2.7 um from vtune, which sits between the bit lines b1 and b0, so a
+# tracks, 1.0 um from b2 and 2.6 um from vtune, which sits between the bit lines b1 and b0, so a
 # clock's line couples to no tuning input across a 0.4 um gap.
 TRACKS = {"outp": -3.4, "b2": -2.0, "en": -1.2, "b1": -0.4, "vtune": 0.4, "b0": 1.2, "outn": 3.4}
 LINE = 0.4
