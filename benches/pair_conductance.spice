@@ -5,26 +5,35 @@
 .param amplitude = 0.3
 .csparam frequency = {frequency}
 
-* SUPPLY AND IDEAL TAIL
-* 450 uA is the tail's design current, 4.5 times the 100 uA reference (cells/vco_tail.spice).
-vdd vdd 0 {vdd}
-itail ntail 0 450u
+* SUPPLY, BENCH REFERENCE AND ENABLE, AS IN THE FIXTURE
+* The tail is the drawn vco_tail fed from the bench's pfet copy, so ntail and the tank's common
+* mode settle where they do in the oscillator.
+.include $ROOT/benches/model_reference.spice
 
 * FLOATING DRIVE
-* The source is across the tank alone, so the pair sets its own common mode as the coils do.
-vdrive drivep tankn sin(0 {amplitude} {frequency})
-vmeter drivep tankp 0
-xpair tankp tankn ntail vdd 0 vco_pair
+* The source is across the tank alone, so the pair and tail set their own common mode.
+vdrive tankp tankn sin(0 {amplitude} {frequency})
+
+* PAIR AND TAIL BEHIND METERS
+vmeterp tankp pairp 0
+vmetern tankn pairn 0
+xpair pairp pairn ntail vdd 0 vco_pair
+xtail ntail nbias en iref 0 vco_tail
+
+* COILS ON THE TANK NODES
+* They hold the common mode at 2 f0 as in the oscillator, as in the model's pair deck.
+.include $ROOT/cells/vco_tank.spice
+xtank tankp tankn 0 vco_tank
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 op
-let ntail_v = v(ntail)
-let tank_cm_v = (v(tankp) + v(tankn))/2
-echo "ntail_v = $&ntail_v"
-echo "tank_cm_v = $&tank_cm_v"
+let ntail_op_v = v(ntail)
+let tank_cm_op_v = (v(tankp) + v(tankn))/2
+echo "ntail_op_v = $&ntail_op_v"
+echo "tank_cm_op_v = $&tank_cm_op_v"
 
 * 20 CYCLES TO SETTLE, 20 KEPT
 let period = 1/frequency
@@ -34,7 +43,10 @@ let tstart = 20*period
 tran $&tstep $&tstop $&tstart
 
 let vdiff = v(tankp) - v(tankn)
-let idiff = i(vmeter)
+let idiff = (i(vmeterp) - i(vmetern))/2
+let common = (v(tankp) + v(tankn))/2
+meas tran ntail_v avg v(ntail)
+meas tran tank_cm_v avg common
 wrdata pair_conductance.dat vdiff idiff
 .endc
 .end
