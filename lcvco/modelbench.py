@@ -344,7 +344,8 @@ class Bench:
 def figures(results, fundamentals, circuit, noise_for, temperature):
     """Printed figures: every point's model and transistor values, and the worst of each kind.
 
-    The harmonic correction is the final frequency against the balance with a sine drive.
+    The harmonic correction is the final frequency against the balance with a sine drive. Each
+    point's Q is the loaded tank's, with the bank, varactor and buffers at that point.
     """
     values, errors, phase_noise = {}, [], []
     for (code, tune), result in results.items():
@@ -361,6 +362,7 @@ def figures(results, fundamentals, circuit, noise_for, temperature):
             f"swing_circuit_{label}_vpp": transistors.swing,
             f"cm_model_{label}_v": result.common_mode,
             f"cm_circuit_{label}_v": transistors.common_mode,
+            f"q_{label}": result.quality,
         })
         record = noise_for(result.frequency)
         level, factor = model.phase_noise(result, record, temperature, OFFSET)

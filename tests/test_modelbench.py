@@ -424,6 +424,15 @@ def test_figures_take_the_worst_in_either_order(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_figures_print_the_q_of_every_point(order):
+    points = [(("000", 0.0), 18.4), (("000", 0.5), 17.9), (("111", 1.0), 15.3)][::order]
+    results = {key: operating(2.4e9, quality=quality) for key, quality in points}
+    circuit = {key: CircuitPoint(2.4e9, 2.0, 0.9) for key in results}
+    values = figures(results, results, circuit, lambda frequency: NOISE, 300)
+    assert (values["q_000_vt0"], values["q_000_vtmid"], values["q_111_vtvdd"]) == (18.4, 17.9, 15.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_figures_read_noise_at_each_point(order):
     # 8 times the pair noise makes F 9.25 against 2.25 (6.1 dB), more than the 1.2 V point's 3.5 dB of power
     loud = model.NoiseRecord(8 * NOISE.pair_current, NOISE.pair_conductance, NOISE.tail_current)
