@@ -27,4 +27,12 @@ cline_ntail ntail vss 1.5f
 * 50 um of 2 um met5 a side, at Magic's 6.32 aF/um2 and 38.85 aF/um over substrate.
 cfeed_tankp tankp vss 5f
 cfeed_tankn tankn vss 5f
+
+* VARACTOR CHANNEL LOSS
+* The kit's MOS cards are quasi-static, so the varactor's channel has no resistance. One finger's
+* triode conductance at VDS = 0, as R/12 in series with its gate-to-channel capacitance and
+* weighted over a cycle of 0.59 V a side, gives at most 44.9 uS across the tank (fast_hot,
+* vtune = 0.84 V; signoff sim benches/varactor_loss.toml varactor_loss, every corner). It sits
+* across the tank, because 20 kOhm a node to vss would draw DC through the PMOS pair.
+rloss_varactor tankp tankn 22k
 .ends vco

@@ -30,6 +30,7 @@ def test_macro_places_the_leaves_of_the_top_cell():
     macro = elements((ROOT / "cells/vco_core.spice").read_text(),
                      ".subckt vco_core tankp tankn vdd vss en iref b2 b1 b0 vtune outp outn", ".ends vco_core")
 
-    # The coils and the estimated wire loads stay in the top cell.
-    leaves = [element for element in top if element[-1] != "vco_tank" and not element[0].lower().startswith("c")]
+    # The coils, the estimated wire loads and the varactor's loss estimate stay in the top cell.
+    leaves = [element for element in top
+              if element[-1] != "vco_tank" and not element[0].lower().startswith(("c", "r"))]
     assert sorted(macro) == sorted(leaves)

@@ -143,7 +143,8 @@ def test_top_cell_holds_the_wire_capacitors():
     assert elements == {"cline_tankp": ("tankp", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
                         "cline_tankn": ("tankn", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
                         "cfeed_tankp": ("tankp", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
-                        "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0))}
+                        "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
+                        "rloss_varactor": ("tankp", "tankn", pytest.approx(22e3, rel=1e-9, abs=0))}
     tail = top_cell_elements(TOP_CELL, ("ntail",))
     assert [element.value for element in tail] == [pytest.approx(1.5e-15, rel=1e-9, abs=0)]
 
@@ -185,6 +186,7 @@ def test_continuation_lines_and_comments_are_read(tmp_path):
                       "cline_tankn": pytest.approx(2.1e-15, rel=1e-9, abs=0),
                       "cfeed_tankp": pytest.approx(5e-15, rel=1e-9, abs=0),
                       "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0),
+                      "rloss_varactor": pytest.approx(22e3, rel=1e-9, abs=0),
                       "cextra": pytest.approx(10e-15, rel=1e-9, abs=0)}
 
 
@@ -252,9 +254,10 @@ def test_tank_feed_adds_twice_its_inductance_to_the_ladder():
 
 def test_translated_coil_adds_the_mutual_inductance():
     # 2 L (1 - K) = 9.2448 nH for the mirror image and 2 L (1 + K) = 9.9552 nH for a translated copy
+    # The coils alone, since the varactor's loss across the tank shunts the coils' resistance
     coil = Coil()
-    mirror = Tank.read(TOP_CELL, coil)
-    copy = Tank.read(TOP_CELL, translated(coil))
+    mirror = Tank((), coil)
+    copy = Tank((), translated(coil))
     assert low_frequency_inductance(mirror.elements()) == pytest.approx(9.2448e-9, rel=1e-3)
     assert low_frequency_inductance(copy.elements()) == pytest.approx(9.9552e-9, rel=1e-3)
 
