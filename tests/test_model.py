@@ -149,6 +149,17 @@ def test_top_cell_holds_the_wire_capacitors():
     assert [element.value for element in tail] == [pytest.approx(1.5e-15, rel=1e-9, abs=0)]
 
 
+def test_varactor_loss_adds_its_whole_conductance_across_the_tank(base_point):
+    tank = Tank.read(TOP_CELL)
+    without = replace(tank, top_cell=tuple(element for element in tank.top_cell if element.name != "rloss_varactor"))
+    added = differential_admittance(tank.elements(), CHANNEL) - differential_admittance(without.elements(), CHANNEL)
+    assert added == pytest.approx(1 / 22e3, rel=1e-9)
+
+    # The same pair and load across the tank without it stand at a higher Q
+    oscillator = Oscillator(without.elements(), linear_pair(**REAL_PAIR), Load(100e-6, 200e-15))
+    assert oscillator.solve(2.44e9).quality > base_point.quality
+
+
 def test_extra_capacitor_on_both_nodes_moves_f0_down(tmp_path, base_point):
     path = with_line(tmp_path / "vco.spice", "cextra_p tankp vss 10f\ncextra_n tankn vss 10f")
     point = solve_top_cell(path)
