@@ -1,11 +1,12 @@
 * varactor_loss: channel conductance and gate-to-channel capacitance of one varactor finger at VDS = 0
 
 * The tank's common mode is a straight line in vdd through the whole circuit's 1.19 V at typical
-* and 0.95 V at slow_cold (code 000, signoff sim signoff/vco.toml model on 5338d74). The peak swing
-* a side is the smallest of those runs, 2.36 Vpp across the tank at typical, code 111, because the
-* loss grows as the swing falls.
+* and 0.95 V at slow_cold (code 000, signoff sim signoff/vco.toml model on 5338d74), which puts
+* fast_hot at 1.43 V against the circuit's 1.45 V. The peak swing a side is the smallest of the
+* model bench's circuit runs with this loss in, 2.10 Vpp across the tank at fast_hot, code 111
+* (6a6c7b7), because the loss grows as the swing falls.
 .param cm = {1.3333*vdd - 1.21}
-.param amp = 0.59
+.param amp = 0.52
 
 * ONE FINGER, SOURCE AND DRAIN TIED AT VTUNE
 vsupply vdd 0 {vdd}
