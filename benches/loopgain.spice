@@ -37,7 +37,7 @@ cline_tankn tankn 0 2.1f
 cline_ntail ntail 0 1.5f
 cfeed_tankp tankp 0 5f
 cfeed_tankn tankn 0 5f
-rloss_varactor tankp tankn 22k
+rloss_varactor tankp tankn 19.5k
 
 * DIVIDER INPUTS
 vsupply_ff ff_supply 0 {vdd}

@@ -31,8 +31,9 @@ cfeed_tankn tankn vss 5f
 * VARACTOR CHANNEL LOSS
 * The kit's MOS cards are quasi-static, so the varactor's channel has no resistance. One finger's
 * triode conductance at VDS = 0, as R/12 in series with its gate-to-channel capacitance and
-* weighted over a cycle of 0.59 V a side, gives at most 44.9 uS across the tank (fast_hot,
-* vtune = 0.84 V; signoff sim benches/varactor_loss.toml varactor_loss, every corner). It sits
-* across the tank, because 20 kOhm a node to vss would draw DC through the PMOS pair.
-rloss_varactor tankp tankn 22k
+* weighted over a cycle of 0.52 V a side, gives at most 50.1 uS across the tank (fast_hot,
+* vtune = 0.86 V; signoff sim benches/varactor_loss.toml varactor_loss at every corner, commit
+* 06121b8), rounded down to cover the swing it takes. It sits across the tank, because 20 kOhm a
+* node to vss would draw DC through the PMOS pair.
+rloss_varactor tankp tankn 19.5k
 .ends vco

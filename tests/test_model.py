@@ -144,7 +144,7 @@ def test_top_cell_holds_the_wire_capacitors():
                         "cline_tankn": ("tankn", "vss", pytest.approx(2.1e-15, rel=1e-9, abs=0)),
                         "cfeed_tankp": ("tankp", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
                         "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
-                        "rloss_varactor": ("tankp", "tankn", pytest.approx(22e3, rel=1e-9, abs=0))}
+                        "rloss_varactor": ("tankp", "tankn", pytest.approx(19.5e3, rel=1e-9, abs=0))}
     tail = top_cell_elements(TOP_CELL, ("ntail",))
     assert [element.value for element in tail] == [pytest.approx(1.5e-15, rel=1e-9, abs=0)]
 
@@ -153,7 +153,7 @@ def test_varactor_loss_adds_its_whole_conductance_across_the_tank(base_point):
     tank = Tank.read(TOP_CELL)
     without = replace(tank, top_cell=tuple(element for element in tank.top_cell if element.name != "rloss_varactor"))
     added = differential_admittance(tank.elements(), CHANNEL) - differential_admittance(without.elements(), CHANNEL)
-    assert added == pytest.approx(1 / 22e3, rel=1e-9)
+    assert added == pytest.approx(1 / 19.5e3, rel=1e-9)
 
     # The same pair and load across the tank without it stand at a higher Q
     oscillator = Oscillator(without.elements(), linear_pair(**REAL_PAIR), Load(100e-6, 200e-15))
@@ -197,7 +197,7 @@ def test_continuation_lines_and_comments_are_read(tmp_path):
                       "cline_tankn": pytest.approx(2.1e-15, rel=1e-9, abs=0),
                       "cfeed_tankp": pytest.approx(5e-15, rel=1e-9, abs=0),
                       "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0),
-                      "rloss_varactor": pytest.approx(22e3, rel=1e-9, abs=0),
+                      "rloss_varactor": pytest.approx(19.5e3, rel=1e-9, abs=0),
                       "cextra": pytest.approx(10e-15, rel=1e-9, abs=0)}
 
 
