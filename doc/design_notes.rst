@@ -578,3 +578,80 @@ Model's harmonic records too narrow for a changed tank
 - Fix: the harmonic pass records the pair at 0.97, 1.03 and 1.09 of the refined amplitude,
   centred where the balance lands, and the feed search runs to 0.5 nH a side. On commit cc1257a
   model_agreement stayed at 0.21% or better at every corner, and every changed tank solved.
+
+Varactor channel loss
+---------------------
+
+The kit's MOS cards are quasi-static, so the varactor's channel carries no resistance in any
+run, and the varactor bench reads a Q of 600 to 2850. An inversion-mode varactor at
+L = 0.35 um has tens to about a hundred. The top cell therefore carries an estimate of the
+channel's loss, ``rloss_varactor``, 19.5 kOhm between tankp and tankn. A resistor from each
+node to vss would draw DC through the PMOS pair, so it sits across the tank. The loop-gain
+deck repeats it, and the model reads it with the other elements of the top cell.
+
+The estimate comes from one finger of the varactor (nfet_01v8_lvt, 4 um by 0.35 um) with its
+source and drain tied at vtune, swept in gate voltage at every vtune from 0 to vdd in 20 mV
+steps (benches/varactor_loss.spice, run with ``signoff sim benches/varactor_loss.toml
+varactor_loss`` on the kit's models at each corner):
+
+- At each point the kit gives the channel conductance gds at VDS = 0 and the gate-to-channel
+  capacitance C = -(cgs + cgd), which holds no overlap.
+- A channel fed from both source and drain acts as R/12 in series with C, with R = 1/gds.
+  At 2.44 GHz that is a parallel conductance of w^2 C^2 (R/12) / (1 + (w C R/12)^2).
+- Twelve fingers a side in parallel, and the two sides in series through vtune, give six
+  fingers' worth across the tank.
+- The channel dissipates (R/12) C^2 (dv/dt)^2, so over a cosine swing about the tank's
+  common mode each gate voltage's conductance is weighted by 2 sin^2 of the phase.
+- The swing is 0.52 V a side, the smallest that the model bench's circuit runs give with the
+  loss in (2.09 Vpp across the tank at fast_hot, code 111), because the loss grows as the
+  swing falls. The common mode is a line in vdd through the circuit's 1.19 V at typical and
+  0.95 V at slow_cold. The worst vtune follows the common mode, but the worst figure hardly
+  depends on it.
+
+On commit 06121b8 the worst vtune of each corner gives:
+
+===========  ===========  ===========  =====================  ======================
+Corner       Common mode  Worst vtune  Over a cycle           At the common mode
+===========  ===========  ===========  =====================  ======================
+typical      1.19 V       0.58 V       44.9 uS (22.3 kOhm)    225 uS at vtune 0.66 V
+slow_cold    0.95 V       0.30 V       39.3 uS (25.4 kOhm)    236 uS at vtune 0.38 V
+fast_hot     1.43 V       0.86 V       50.1 uS (20.0 kOhm)    218 uS at vtune 0.94 V
+===========  ===========  ===========  =====================  ======================
+
+The top cell takes the fast_hot figure at every corner and vtune, rounded down to 19.5 kOhm to
+cover the swing that the loss itself takes. With the gate held at the common mode, the
+conductance peaks where w C R/12 = 1, a varactor Q of 2. The gate passes through that narrow
+band twice a cycle and spends most of the cycle in strong inversion or depletion, where the
+loss is a few uS, so we took the cycle's figure. Held at the common-mode peak instead
+(4.24 kOhm across the tank), loop_gain_rc would fall to 1.68 (the run below on 6a6c7b7 with
+only that value changed, a tree that was not committed). The estimate leaves out the loss of
+the body in depletion and of the gate poly.
+
+The loss lowers the tank's Q by 11% to 12% at code 000 and by 9% to 10% at code 111, and the
+swing by 3.4% to 4.5%. It raises the frequency by 7 to 11 MHz at code 111 and 8 to 20 MHz at
+code 000. Part of that rise is the smaller harmonic pull-down at the smaller swing (the
+model's harmonic correction shrinks by 0.06 to 0.19 points), and the rest is the blocks'
+swing-dependent capacitance. The model follows the circuit within 0.17%. The figures are on
+the leaves joined by name with capacitance only (signoff/vco.toml), from ``signoff sim
+signoff/vco.toml model --corner typical,slow_cold -j 2`` and ``--corner fast_hot``, before
+(5338d74, with the Q print of 063d6a4) and with the loss (08691d0):
+
+===========  ===========  ===========  ===========  ===========
+Corner       Q, code 000  Q, code 000  Q, code 111  Q, code 111
+             before       with loss    before       with loss
+===========  ===========  ===========  ===========  ===========
+typical      18.0 - 18.4  15.9 - 16.1  15.3 - 15.5  13.8 - 14.0
+slow_cold    17.9 - 18.4  15.9 - 16.1  14.9 - 15.0  13.5 - 13.6
+fast_hot     17.8 - 18.3  15.7 - 16.1  15.7 - 16.0  14.2 - 14.4
+===========  ===========  ===========  ===========  ===========
+
+Each range runs over vtune = 0, vdd/2 and vdd. At typical, ``signoff sim signoff/vco.toml
+function tuning --corner typical`` on the same two commits moved the mid-band frequency from
+2.4455 to 2.4569 GHz, the band from 2.2389 - 2.5933 GHz to 2.2476 - 2.6082 GHz, the tank swing
+at code 011 from 2.50 to 2.41 Vpp and the clock swing from 103.3% to 103.0%. The supply
+current stayed at 0.878 mA to 0.879 mA.
+
+The worst of 40 samples at slow_cold (``signoff sim CONFIG loopgain --corner slow_cold
+--samples 40 -j 2`` on the same two commits) fell from 2.910 to 2.647 for loop_gain
+(signoff/vco.toml) and from 2.355 to 2.166 for loop_gain_rc (signoff/vco_rc.toml, every leaf
+with resistance), both on sample 36, so no design change was needed.
