@@ -655,3 +655,28 @@ The worst of 40 samples at slow_cold (``signoff sim CONFIG loopgain --corner slo
 --samples 40 -j 2`` on the same two commits) fell from 2.910 to 2.647 for loop_gain
 (signoff/vco.toml) and from 2.355 to 2.166 for loop_gain_rc (signoff/vco_rc.toml, every leaf
 with resistance), both on sample 36, so no design change was needed.
+
+Pair row on an ideal tail
+-------------------------
+
+- Seen: the pair's own row (signoff/vco_pair.toml) was biased by an ideal 450 uA source,
+  which at slow_cold pulled ntail to -71 mV and the tank's common mode to 0.67 V. The row then
+  read slow_cold as the strongest corner (2042 uS), where the model's records put it weakest.
+- Cause: an ideal source holds its current at any voltage, so the pair's sources were pulled
+  below ground instead of the tail running out of headroom.
+- Fix: the bench drives the pair through the drawn vco_tail, fed from the bench reference's
+  pfet_01v8 copy as in the fixture, with the coils on the tank nodes as in the model's pair
+  deck. vco_tail is listed in the configuration, so both cells are simulated extracted and
+  pass DRC and LVS there too. ``signoff run signoff/vco_pair.toml`` on a66b776 gives:
+
+===========  ==============  ===============  ===================
+Corner       Conductance     ntail (mean)     Common mode (mean)
+===========  ==============  ===============  ===================
+typical      1926.5 uS       442 mV           1.098 V
+slow_cold    1621.1 uS       60 mV            0.744 V
+fast_hot     1879.2 uS       865 mV           1.460 V
+===========  ==============  ===============  ===================
+
+Slow_cold is now the weakest corner, 2.7 times the 600 uS limit. At the row's 0.3 V peak its
+tail sits 60 mV above ground on average (19 mV at the operating point), in triode, because the
+common mode of a nearly still tank is 0.2 V below the 0.95 V of the running oscillator.
