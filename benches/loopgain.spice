@@ -35,6 +35,7 @@ xbufn tankn outn en vdd 0 vco_buffer
 xlines tankp tankn ntail nbias en iref b2 b1 b0 vtune outp outn vdd 0 vco_lines
 cfeed_tankp tankp 0 5f
 cfeed_tankn tankn 0 5f
+rloss_varactor tankp tankn 19.5k
 
 * MACRO'S LINES
 * The generated lines of the top cell, wrapped so that their vss is this deck's ground.

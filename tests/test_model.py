@@ -157,7 +157,8 @@ def test_top_cell_holds_the_line_loads_and_the_feed():
     expected = generated_loads(("tankp", "tankn"))
     assert {"cline_tankp_vss", "cline_tankn_vss"} <= set(expected)
     expected.update({"cfeed_tankp": ("tankp", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
-                     "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0))})
+                     "cfeed_tankn": ("tankn", "vss", pytest.approx(5e-15, rel=1e-9, abs=0)),
+                     "rloss_varactor": ("tankp", "tankn", pytest.approx(19.5e3, rel=1e-9, abs=0))})
     assert elements == expected
     tail = {element.name: (element.node1, element.node2, element.value)
             for element in top_cell_elements(TOP_CELL, ("ntail",))}
@@ -183,7 +184,19 @@ def test_included_loads_are_read(tmp_path):
     assert values == {"cline_tankp_vss": pytest.approx(3e-15, rel=1e-9, abs=0),
                       "cline_a": pytest.approx(4e-15, rel=1e-9, abs=0),
                       "cfeed_tankp": pytest.approx(5e-15, rel=1e-9, abs=0),
-                      "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0)}
+                      "cfeed_tankn": pytest.approx(5e-15, rel=1e-9, abs=0),
+                      "rloss_varactor": pytest.approx(19.5e3, rel=1e-9, abs=0)}
+
+
+def test_varactor_loss_adds_its_whole_conductance_across_the_tank(base_point):
+    tank = Tank.read(TOP_CELL)
+    without = replace(tank, top_cell=tuple(element for element in tank.top_cell if element.name != "rloss_varactor"))
+    added = differential_admittance(tank.elements(), CHANNEL) - differential_admittance(without.elements(), CHANNEL)
+    assert added == pytest.approx(1 / 19.5e3, rel=1e-9)
+
+    # The same pair and load across the tank without it stand at a higher Q
+    oscillator = Oscillator(without.elements(), linear_pair(**REAL_PAIR), Load(100e-6, 200e-15))
+    assert oscillator.solve(2.44e9).quality > base_point.quality
 
 
 def test_extra_capacitor_on_both_nodes_moves_f0_down(tmp_path, base_point):
@@ -225,6 +238,7 @@ def test_continuation_lines_and_comments_are_read(tmp_path):
     expected = {name: value for name, (_, _, value) in generated_loads(("tankp", "tankn")).items()}
     assert values == dict(expected, cfeed_tankp=pytest.approx(5e-15, rel=1e-9, abs=0),
                           cfeed_tankn=pytest.approx(5e-15, rel=1e-9, abs=0),
+                          rloss_varactor=pytest.approx(19.5e3, rel=1e-9, abs=0),
                           cextra=pytest.approx(10e-15, rel=1e-9, abs=0))
 
 
@@ -293,9 +307,10 @@ def test_tank_feed_adds_twice_its_inductance_to_the_ladder():
 
 def test_translated_coil_adds_the_mutual_inductance():
     # 2 L (1 - K) = 9.2448 nH for the mirror image and 2 L (1 + K) = 9.9552 nH for a translated copy
+    # The coils alone, since the varactor's loss across the tank shunts the coils' resistance
     coil = Coil()
-    mirror = Tank.read(TOP_CELL, coil)
-    copy = Tank.read(TOP_CELL, translated(coil))
+    mirror = Tank((), coil)
+    copy = Tank((), translated(coil))
     assert low_frequency_inductance(mirror.elements()) == pytest.approx(9.2448e-9, rel=1e-3)
     assert low_frequency_inductance(copy.elements()) == pytest.approx(9.9552e-9, rel=1e-3)
 
