@@ -1,9 +1,10 @@
+import math
 import sys
 
 import gdstk
 
 from common import (
-    between, box, LENGTH, mim, MIM_PLATE, mos_row, port, Rect, strap, TANK, via_cuts, WELL, write,
+    between, box, cuts, LENGTH, mim, MIM_PLATE, mos_row, port, Rect, strap, TANK, via_cuts, WELL, write,
 )
 
 
@@ -26,19 +27,64 @@ TAB = 4.9  # |x| where a bottom plate's met3 tab ends
 # capacitance than tankn.
 FIXED_GAP = 3.7  # bit lines' end to the fixed pair's lower band
 
+# GATE RAMPS
+# Each bit's switch gates ramp through one res_high_po_0p35 strip into a MOS load, drawn between
+# the inverters and the unit rows. The strips run across the cell, the b end on the left.
+STRIP = 14.0  # res_high_po body length
+HEAD = 2.08  # poly past the body at each end, which holds the 0.19 x 2.0 licon
+RAMP_BITS = (2, 1, 0)  # strip of each bit from the bottom
+RAMP_PITCH = 2.2  # strips' centres, RPM 1.27 wide and 0.93 apart
+RAMP_BOTTOM = 0.6  # lowest RPM edge
+LOADS = {2: (-6.95, 2.5), 1: (0.0, 3.3), 0: (6.95, 3.3)}  # x and finger width of each bit's load
+LOAD_FINGERS = "CCC"
+LOAD_LENGTH = 1.0
+LOAD_Y = 7.7  # loads' diffusion, 0.84 um of tap and gap below it clear the strips
+BASE = 11.8  # lowest unit row
+RESISTOR = {"polyres": (66, 13), "rpm": (86, 20)}
+
+
+def marker(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), *RESISTOR[layer]))
+
+
+def ramp_strip(cell, y, left_line, right_line):
+    """One res_high_po_0p35 strip along x at height y, its left head joined to a met3 line below y
+    and its right head to one above. Returns the met3 ends of the two lines."""
+    half = STRIP / 2
+    reach = half + HEAD
+    box(cell, "poly", -reach, y - 0.175, reach, y + 0.175)
+    marker(cell, "polyres", -half, y - 0.175, half, y + 0.175)
+    marker(cell, "rpm", -reach - 0.2, y - 0.635, reach + 0.2, y + 0.635)
+    box(cell, "psdm", -reach - 0.11, y - 0.285, reach + 0.11, y + 0.285)
+    box(cell, "npc", -reach - 0.095, y - 0.27, reach + 0.095, y + 0.27)
+    for sign in (-1, 1):
+        x0, x1 = sorted((sign * half, sign * (reach - 0.08)))
+        box(cell, "licon", x0, y - 0.095, x1, y + 0.095)
+        box(cell, "li", *between(sign * (half - 0.08), sign * reach, y - 0.175, y + 0.175))
+        cuts(cell, "mcon", Rect(x0, y - 0.085, x1, y + 0.085), 0.17, 0.19)
+        x0, x1 = sorted((sign * (half - 0.06), sign * (reach - 0.03)))
+        low, high = (y - 0.75, y + 0.145) if sign < 0 else (y - 0.145, y + 0.75)
+        box(cell, "met1", x0, low, x1, high)
+        wire = (y - 0.75, y - 0.35) if sign < 0 else (y + 0.35, y + 0.75)
+        strap(cell, "met1", (x0, *wire[:1], x1, wire[1]), to="met2")
+        line = left_line if sign < 0 else right_line
+        box(cell, "met2", *between(x0 if sign < 0 else x1, line - sign * LINE / 2, *wire))
+        via_cuts(cell, "met2", Rect(line - LINE / 2, wire[0], line + LINE / 2, wire[1]))
+    return y - 0.35, y + 0.35
+
 
 def vco_bank():
     cell = gdstk.Cell("vco_bank")
     pitch = max(ROW, UNIT_MIM + 1.6)
     column = INNER + UNIT_MIM / 2
     edge = INNER + UNIT_MIM + MIM_PLATE
-    last = (len(BITS) - 1) * pitch
+    last = BASE + (len(BITS) - 1) * pitch
     end = last + 8.0  # bit lines' end, over the top row's gate wire
 
     # UNIT ROWS
     rails = []
     for index, bit in enumerate(BITS):
-        y = index * pitch
+        y = BASE + index * pitch
         switch = mos_row(cell, "nfet_01v8_lvt", SWITCH, LENGTH, "S", 0, y + 1.0, gates=("top",),
                          tap={"bottom": 0.45})
         tap = switch.rails["bottom"]
@@ -81,8 +127,28 @@ def vco_bank():
             if index + 1 < len(BITS) and BITS[index + 1] == bit:
                 box(cell, "met3", capm.x0 - MIM_PLATE, capm.y1, capm.x1 + MIM_PLATE, capm.y0 + pitch)
             box(cell, "met4", *between(top.x1 if sign > 0 else top.x0, sign * edge, top.y0, top.y1))
+
+    # GATE RAMPS
+    ends = {}
+    for index, bit in enumerate(RAMP_BITS):
+        x = LINES[f"b{bit}"]
+        ends[bit] = ramp_strip(cell, RAMP_BOTTOM + 0.635 + index * RAMP_PITCH, x, x)
+    loads = []
+    for bit, (x, width) in LOADS.items():
+        load = mos_row(cell, "nfet_01v8_lvt", width, LOAD_LENGTH, LOAD_FINGERS, x, LOAD_Y, gates=("top",),
+                       tap={"bottom": 0.45})
+        loads.append(load.rails["bottom"])
+        for strip in load.strips:
+            box(cell, "met1", strip - 0.13, load.rails["bottom"].y0, strip + 0.13, load.diffusion.y0 + 0.1)
+        pad = load.bars["top"][0].pad
+        wire = (pad.y0 - 0.05, pad.y1 + 0.06)
+        strap(cell, "met1", (pad.x0, wire[0], pad.x1, wire[1]), to="met2")
+        line = LINES[f"b{bit}"]
+        box(cell, "met2", *between(x, line + math.copysign(LINE / 2, line - x), *wire))
+        via_cuts(cell, "met2", Rect(line - LINE / 2, wire[0], line + LINE / 2, wire[1]))
+    ground = box(cell, "met1", -edge + 0.5, loads[0].y0, edge - 0.5, loads[0].y1)
     for sign in (-1, 1):
-        box(cell, "met1", sign * GROUND - 0.25, rails[0].y0, sign * GROUND + 0.25, last + 4.92)
+        box(cell, "met1", sign * GROUND - 0.25, ground.y0, sign * GROUND + 0.25, last + 4.92)
 
     # FIXED PAIR
     # Each fixed cap's bottom plate crosses the axis on met3 and meets a met4 stub of the other
@@ -112,7 +178,7 @@ def vco_bank():
         pmos = mos_row(cell, "pfet_01v8", INVERTER_P, LENGTH, "P", x, -2.85, gates=("top",),
                        tap={"bottom": 0.45})
         source, drain = nmos.strips
-        box(cell, "met1", source - 0.13, nmos.diffusion.y1, source + 0.13, rails[0].y0 + 0.1)
+        box(cell, "met1", source - 0.13, nmos.diffusion.y1, source + 0.13, ground.y0 + 0.1)
         supply = pmos.rails["bottom"]
         box(cell, "met1", source - 0.13, supply.y1 - 0.1, source + 0.13, pmos.diffusion.y0)
         pfets.append(pmos.diffusion)
@@ -133,10 +199,14 @@ def vco_bank():
     box(cell, "nwell", west - WELL, supply.y0 - WELL, east + WELL, pfets[0].y1 + WELL)
 
     # BIT LINES AND PORTS
+    # Each bit's line stops at its strip's left head and goes on from the right head as its gates' ramp.
     for line, x in LINES.items():
-        start = -1.5 if line.endswith("_inv") else supply.y0
-        box(cell, "met3", x - LINE / 2, start, x + LINE / 2, end)
-        if not line.endswith("_inv"):
+        if line.endswith("_inv"):
+            box(cell, "met3", x - LINE / 2, -1.5, x + LINE / 2, end)
+        else:
+            below, above = ends[int(line[1])]
+            box(cell, "met3", x - LINE / 2, supply.y0, x + LINE / 2, below)
+            box(cell, "met3", x - LINE / 2, above, x + LINE / 2, end)
             port(cell, "met3", line, x, supply.y0 + 0.2)
     port(cell, "met1", "vdd", 0, (supply.y0 + supply.y1) / 2)
     port(cell, "met1", "vss", 0, (rails[0].y0 + rails[0].y1) / 2)

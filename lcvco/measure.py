@@ -654,6 +654,88 @@ def running_figures(folder):
     return figures
 
 
+CODE_STEP_RUNS = 8
+CODE_STEP = ("011", "100")
+PHASE_GAP = 0.25  # of a period, widest gap allowed between the phases that the steps landed at
+PHASE_CYCLES = 4
+
+
+class StepExcursion(NamedTuple):
+    phase: float  # of a period, from the tank's last rising zero crossing before the step
+    turned_off: float  # V beyond either rail, nodes of the units that turned off
+    turned_on: float  # V, units that turned on
+
+
+def step_phase(time, diff, step, cycles=PHASE_CYCLES):
+    """Where a step lands in the tank's period, from the mean period of the cycles before it."""
+    time, diff = _samples(time, diff)
+    rising = _crossings(time, diff, 0.0, rising=True)
+    before = rising[rising <= step]
+    if before.size < cycles + 1:
+        raise MeasurementError(
+            f"{before.size} rising zero crossings before the step at {step:.6g} s, {cycles + 1} are needed")
+    period = float(np.mean(np.diff(before[-cycles - 1:])))
+    return (step - before[-1]) / period % 1.0
+
+
+def changed_switch_nodes(before, after, value):
+    """Switch nodes of the bits that go from value to its opposite between two codes."""
+    return tuple(name for bit in range(3)
+                 if before[2 - bit] == value and after[2 - bit] != value for name in switch_nodes(bit))
+
+
+def step_excursion(waves, expected=CODE_STEP):
+    """Phase of one code step and how far the switch nodes of the units it changes leave the rails."""
+    time, supply = _samples(waves["time"], waves["vdd"])
+    level = mean_over(time, supply, time[0], time[-1]) / 2
+    bounds, codes = code_segments(time, waves, level, time[0], time[-1])
+    if codes != expected:
+        raise MeasurementError(f"the code runs {', '.join(codes)}, the bench expects {', '.join(expected)}")
+    step, end = bounds[1], bounds[2]
+    diff = waves[TANK[0]] - waves[TANK[1]]
+    oscillation(*_from(time, diff, step))
+    phase = step_phase(time, diff, step)
+    rails = mean_over(time, supply, step, end)
+    edges = []
+    for value in ("1", "0"):
+        nodes = changed_switch_nodes(*codes, value)
+        if not nodes:
+            raise MeasurementError(f"no unit turns {'off' if value == '1' else 'on'} in the step {' to '.join(codes)}")
+        edges.append(rail_excursion(*node_range(time, waves, nodes, step, end), rails))
+    return StepExcursion(phase, *edges)
+
+
+def phase_gap(phases):
+    """Widest gap between phases around one period."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1])))))
+
+
+def code_step_figures(folder):
+    """Switch nodes beyond the rails after a code step, worst of the steps placed over one period."""
+    steps = []
+    for run in range(CODE_STEP_RUNS):
+        waves = read_wrdata(folder / f"code_step_{run}.dat",
+                            required=TANK + ("vdd",) + CODE_DRIVES + ALL_SWITCH_NODES)
+        steps.append(step_excursion(waves))
+    gap = phase_gap([step.phase for step in steps])
+    if gap > PHASE_GAP:
+        raise MeasurementError(
+            f"the steps landed at phases {', '.join(f'{360 * step.phase:.0f}' for step in steps)} degrees, "
+            f"which leave a gap of {360 * gap:.0f} degrees")
+    worst_off = max(steps, key=lambda step: step.turned_off)
+    worst_on = max(steps, key=lambda step: step.turned_on)
+    return {
+        "switch_excursion_mv": 1e3 * max(worst_off.turned_off, worst_on.turned_on),
+        "off_excursion_mv": 1e3 * worst_off.turned_off,
+        "off_phase_deg": 360 * worst_off.phase,
+        "on_excursion_mv": 1e3 * worst_on.turned_on,
+        "on_phase_deg": 360 * worst_on.phase,
+        "phase_gap_deg": 360 * gap,
+        **{f"phase_{run}_deg": 360 * step.phase for run, step in enumerate(steps)},
+    }
+
+
 def band_edge_figures(folder):
     """Frequency at the two points that set the band edges: code 000 at vtune = vdd and 111 at vtune = 0."""
     figures = {}
@@ -849,6 +931,7 @@ BENCHES = {
     "bank_cap": bank_cap_figures,
     "buffer": buffer_figures,
     "bufferstart": bufferstart_figures,
+    "code_step": code_step_figures,
     "function": function_figures,
     "pair": pair_figures,
     "pair_conductance": pair_conductance_figures,

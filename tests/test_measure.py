@@ -1141,3 +1141,110 @@ def test_band_edges_fail_without_a_record(tmp_path):
     assert result.returncode != 0
     assert "edge_bottom.dat" in result.stderr
 
+
+
+# CODE STEP AT EIGHT PHASES
+
+STEP_FREQUENCY = 2.44e9
+STEP_CYCLES = 29  # whole periods before the first step, about 12 ns
+STEP_STOP = 26e-9
+
+
+def code_step_record(path, phase, spikes=(), supply=1.8, codes=("011", "100"), frequency=STEP_FREQUENCY):
+    """A running tank with the code stepping once, its drives crossing mid-level at the given phase.
+
+    Off units' switch nodes swing between 0.5 V and 1.5 V and on units' sit 20 mV below ground, and
+    the nodes that change move from one to the other over 1 ns. spikes holds (node, level, delay) triples: the node sits at level for 0.2 ns from delay after the step.
+    """
+    time = uneven_time(STEP_STOP, shortest=3e-12, longest=8e-12)
+    step = (STEP_CYCLES + phase) / frequency
+    cycle = 2 * math.pi * frequency * time
+    vectors = {"time": time, "xvco.tankp": 0.9 + 0.6 * np.sin(cycle), "xvco.tankn": 0.9 - 0.6 * np.sin(cycle),
+               "vdd": np.full_like(time, supply)}
+    for position, name in enumerate(("b2_drive", "b1_drive", "b0_drive")):
+        vectors[name] = drive(time, [supply * int(code[position]) for code in codes], [step - HALF_EDGE])
+    blend = np.clip((time - step) / 1e-9, 0, 1)
+    shapes = {"0": 1.0 + 0.5 * np.sin(cycle), "1": np.full_like(time, -0.02)}
+    for bit in range(3):
+        before, after = (shapes[code[2 - bit]] for code in codes)
+        for side in ("sp", "sn"):
+            node = f"{side}{bit}"
+            level = before + blend * (after - before)
+            for name, value, delay in spikes:
+                if name == node:
+                    level[(time >= step + delay) & (time < step + delay + 0.2e-9)] = value
+            vectors[f"xvco.xbank.{node}"] = level
+    write_wrdata(path, vectors)
+
+
+def code_step_records(folder, spikes=None, phases=None, **options):
+    phases = [0.03 + run / 8 for run in range(8)] if phases is None else phases
+    for run, phase in enumerate(phases):
+        code_step_record(folder / f"code_step_{run}.dat", phase, (spikes or {}).get(run, ()), **options)
+    return phases
+
+
+def test_code_step_figures(tmp_path):
+    phases = code_step_records(tmp_path)
+    figures = figures_of(run_measure("code_step", tmp_path))
+    for run, phase in enumerate(phases):
+        assert figures[f"phase_{run}_deg"] == pytest.approx(360 * phase, abs=0.5)
+    assert figures["phase_gap_deg"] == pytest.approx(45, abs=0.5)
+    # The nodes that turn off leave 20 mV below ground, and those that turn on end there.
+    assert figures["off_excursion_mv"] == pytest.approx(20, abs=1)
+    assert figures["on_excursion_mv"] == pytest.approx(20, abs=1)
+    assert figures["switch_excursion_mv"] == pytest.approx(20, abs=1)
+
+
+def test_code_step_catches_a_dip_just_after_turn_on(tmp_path):
+    phases = code_step_records(tmp_path, spikes={5: [("sn2", -0.3, 0.1e-9)]})
+    figures = figures_of(run_measure("code_step", tmp_path))
+    assert figures["on_excursion_mv"] == pytest.approx(300, abs=1)
+    assert figures["on_phase_deg"] == pytest.approx(360 * phases[5], abs=0.5)
+    assert figures["switch_excursion_mv"] == pytest.approx(300, abs=1)
+    assert figures["off_excursion_mv"] == pytest.approx(20, abs=1)
+
+
+@pytest.mark.parametrize("off, on, expected", [(0.25, -0.15, 250), (0.15, -0.25, 250)])
+def test_code_step_takes_the_worse_edge(tmp_path, off, on, expected):
+    phases = code_step_records(tmp_path, spikes={2: [("sp1", -off, 0.3e-9)], 6: [("sp2", on, 0.5e-9)]})
+    figures = figures_of(run_measure("code_step", tmp_path))
+    assert figures["off_excursion_mv"] == pytest.approx(1e3 * off, abs=1)
+    assert figures["off_phase_deg"] == pytest.approx(360 * phases[2], abs=0.5)
+    assert figures["on_excursion_mv"] == pytest.approx(-1e3 * on, abs=1)
+    assert figures["switch_excursion_mv"] == pytest.approx(expected, abs=1)
+
+
+def test_code_step_reads_above_vdd_and_only_after_the_step(tmp_path):
+    # sp0 passes vdd by 120 mV after it turns off; sp2 dips before its turn-on, which the row leaves out.
+    code_step_records(tmp_path, spikes={3: [("sp0", 1.98 + 0.12, 1e-9), ("sp2", -0.4, -2e-9)]}, supply=1.98)
+    figures = figures_of(run_measure("code_step", tmp_path))
+    assert figures["off_excursion_mv"] == pytest.approx(120, abs=1)
+    assert figures["on_excursion_mv"] == pytest.approx(20, abs=1)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("absent", "cannot read"),
+    ("garbled", "non-numeric"),
+    ("no node", "no vector xvco.xbank.sn1"),
+    ("wrong code", "the bench expects"),
+    ("one phase", "leave a gap"),
+])
+def test_code_step_fails_on_a_missing_or_garbled_record(tmp_path, damage, message):
+    phases = [0.1] * 8 if damage == "one phase" else None
+    codes = ("010", "100") if damage == "wrong code" else ("011", "100")
+    code_step_records(tmp_path, phases=phases, codes=codes)
+    path = tmp_path / "code_step_4.dat"
+    if damage == "absent":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[200] = lines[200].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "no node":
+        path.write_text(path.read_text().replace("xvco.xbank.sn1", "xvco.xbank.snx", 1))
+    result = run_measure("code_step", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
