@@ -4,16 +4,18 @@ import sys
 import gdstk
 
 from common import (
-    between, box, cuts, LENGTH, mim, MIM_PLATE, mos_row, port, Rect, strap, TANK, via_cuts, WELL, write,
+    between, box, cuts, LENGTH, mim, MIM_CUTS, MIM_PLATE, MIM_TOP, mos_row, port, Rect, strap, TANK, via_cuts,
+    WELL, write,
 )
 
 
-UNIT_MIM = 4.0  # w = l of a switched unit, which the 15 fF step sets
+UNIT_MIM = 4.0  # w of a switched unit
+UNIT_HEIGHT = 4.5  # l, which the window's bottom edge sets, taller so that the spines stay put
 FIXED_MIM = 1.15  # w = l of the fixed pair, which centres the band on the extracted macro
 BITS = (2, 2, 2, 2, 1, 1, 0)  # bit of each unit row from the bottom, rows of one bit share a bottom plate
 LINES = {"b2": -2.0, "b2_inv": -1.2, "b1": -0.4, "b1_inv": 0.4, "b0": 1.2, "b0_inv": 2.0}  # met3
 LINE = 0.4
-SWITCH = 6.0  # one finger, so the switch maps onto itself about the axis with sp and sn swapped
+SWITCH = 6.6  # one finger, so the switch maps onto itself about the axis with sp and sn swapped
 MINIMUM = 0.42  # pull-downs, holds and the inverters' nfets
 INVERTER_P = 0.84
 ROW = 8.4
@@ -39,8 +41,17 @@ LOADS = {2: (-6.95, 2.5), 1: (0.0, 3.3), 0: (6.95, 3.3)}  # x and finger width o
 LOAD_FINGERS = "CCC"
 LOAD_LENGTH = 1.0
 LOAD_Y = 7.7  # loads' diffusion, 0.84 um of tap and gap below it clear the strips
-BASE = 11.8  # lowest unit row
+BASE = 12.1  # lowest unit row
 RESISTOR = {"polyres": (66, 13), "rpm": (86, 20)}
+
+
+def unit_mim(cell, x, y):
+    """A unit's cap_mim_m3_1, UNIT_MIM wide and UNIT_HEIGHT tall, drawn as common.mim draws a square one."""
+    capm = box(cell, "capm", x, y, x + UNIT_MIM, y + UNIT_HEIGHT)
+    box(cell, "met3", x - MIM_PLATE, y - MIM_PLATE, x + UNIT_MIM + MIM_PLATE, y + UNIT_HEIGHT + MIM_PLATE)
+    cuts(cell, "via3", capm, 0.2, 0.2, (MIM_CUTS, MIM_CUTS))
+    top = box(cell, "met4", x + MIM_TOP, y + MIM_TOP, x + UNIT_MIM - MIM_TOP, y + UNIT_HEIGHT - MIM_TOP)
+    return capm, top
 
 
 def marker(cell, layer, x0, y0, x1, y1):
@@ -85,7 +96,7 @@ def vco_bank():
     rails = []
     for index, bit in enumerate(BITS):
         y = BASE + index * pitch
-        switch = mos_row(cell, "nfet_01v8_lvt", SWITCH, LENGTH, "S", 0, y + 1.0, gates=("top",),
+        switch = mos_row(cell, "nfet_01v8_lvt", SWITCH, LENGTH, "S", 0, y + 0.7, gates=("top",),
                          tap={"bottom": 0.45})
         tap = switch.rails["bottom"]
         rails.append(box(cell, "met1", -GROUND - 0.25, tap.y0, GROUND + 0.25, tap.y1))
@@ -118,7 +129,7 @@ def vco_bank():
             box(cell, "met4", *between(near, sign * (INNER + 0.5), y + 2.21, y + 2.71))
 
             # switch node to the bottom plate
-            capm, top = mim(cell, sign * column - UNIT_MIM / 2, y + 4.0 - UNIT_MIM / 2, UNIT_MIM)
+            capm, top = unit_mim(cell, sign * column - UNIT_MIM / 2, y + 4.0 - UNIT_HEIGHT / 2)
             wire = box(cell, "met2", *between(sign * 0.11, sign * (INNER - 0.3), y + 2.95, y + 3.55))
             for strip in (sign * 0.24, inner):
                 via_cuts(cell, "met1", Rect(strip - 0.13, wire.y0, strip + 0.13, wire.y1))

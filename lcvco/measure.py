@@ -736,17 +736,45 @@ def code_step_figures(folder):
     }
 
 
-def band_edge_figures(folder):
-    """Frequency at the two points that set the band edges: code 000 at vtune = vdd and 111 at vtune = 0."""
+def band_edge_figures(folder, record="edge"):
+    """Frequency at the two points that set the band edges: code 000 at the top of vtune and 111 at the bottom.
+
+    The band-edge bench takes vtune at the rails, and the window bench 0.3 V inside them.
+    """
     figures = {}
     for edge in ("top", "bottom"):
-        waves = read_wrdata(folder / f"edge_{edge}.dat", required=TANK)
+        waves = read_wrdata(folder / f"{record}_{edge}.dat", required=TANK)
         figures[f"f_{edge}_ghz"] = settled_oscillation(waves)[1].frequency / 1e9
     if not figures["f_top_ghz"] > figures["f_bottom_ghz"]:
         raise MeasurementError(
-            f"code 000 at vtune = vdd runs at {figures['f_top_ghz']:.6g} GHz, not above code 111 at vtune = 0 "
-            f"({figures['f_bottom_ghz']:.6g} GHz)")
+            f"code 000 at the top of vtune runs at {figures['f_top_ghz']:.6g} GHz, not above code 111 at the "
+            f"bottom ({figures['f_bottom_ghz']:.6g} GHz)")
     return figures
+
+
+def window_code_figures(folder):
+    """Band, overlap and mean Kvco of every code between the two ends of the tuning window."""
+    bands, slopes = [], []
+    for code in CODES:
+        ends = []
+        for end in TUNE_ENDS:
+            waves = read_wrdata(folder / f"window_{code}_{end}.dat", required=TANK + ("vdd", "vtune"))
+            time, run = settled_oscillation(waves)
+            ends.append((mean_over(time, waves["vtune"], run.start, run.end), run.frequency))
+        (low_tune, low), (high_tune, high) = ends
+        if not high_tune - low_tune > 0.1:
+            raise MeasurementError(
+                f"code {code:03b}: vtune runs from {low_tune:.4g} V to {high_tune:.4g} V, not across a window")
+        bands.append((low, high))
+        slopes.append((high - low) / (high_tune - low_tune))
+    low, high = band_edges(bands)
+    return {
+        "f_low_ghz": low / 1e9,
+        "f_high_ghz": high / 1e9,
+        "overlap_mhz": band_overlap(bands) / 1e6,
+        "kvco_min_mhz_v": min(slopes) / 1e6,
+        "kvco_max_mhz_v": max(slopes) / 1e6,
+    }
 
 
 def pair_figures(folder, record="pair.dat"):
@@ -943,6 +971,8 @@ BENCHES = {
     "startup_sampled": lambda folder: startup_figures(folder, codes=(7,)),
     "varactor": varactor_figures,
     "tuning": tuning_figures,
+    "window": lambda folder: band_edge_figures(folder, "window"),
+    "window_codes": window_code_figures,
 }
 
 

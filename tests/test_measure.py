@@ -1248,3 +1248,77 @@ def test_code_step_fails_on_a_missing_or_garbled_record(tmp_path, damage, messag
     assert result.stdout == ""
     assert message in result.stderr
 
+
+# TUNING WINDOW
+
+def test_window_edges(tmp_path):
+    tuning_record(tmp_path / "window_top.dat", 2.548e9)
+    tuning_record(tmp_path / "window_bottom.dat", 2.321e9)
+    figures = figures_of(run_measure("window", tmp_path))
+    assert figures == pytest.approx({"f_top_ghz": 2.548, "f_bottom_ghz": 2.321}, rel=1e-4)
+
+
+def test_window_edges_fail_on_swapped_or_missing_records(tmp_path):
+    tuning_record(tmp_path / "window_top.dat", 2.321e9)
+    tuning_record(tmp_path / "window_bottom.dat", 2.548e9)
+    result = run_measure("window", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    (tmp_path / "window_bottom.dat").unlink()
+    result = run_measure("window", tmp_path)
+    assert result.returncode != 0 and "window_bottom.dat" in result.stderr
+
+
+def window_frequency(code, end, kvco=20e6, gap_code=None):
+    """Code 0 highest, 25 MHz a code, each band 1.2 V of vtune at kvco wide."""
+    low = 2.6e9 - 25e6 * code - (30e6 if code == gap_code else 0)
+    return low + (1.2 * kvco if end == "high" else 0)
+
+
+def window_records(folder, kvco=None, gap_code=None, supply=1.8, window=0.3):
+    for code in range(8):
+        for end in ("low", "high"):
+            path = folder / f"window_{code}_{end}.dat"
+            tuning_record(path, window_frequency(code, end, (kvco or {}).get(code, 20e6), gap_code), supply=supply)
+            waves = read_wrdata(path)
+            waves["vtune"] = np.full_like(waves["time"], supply - window if end == "high" else window)
+            write_wrdata(path, waves)
+
+
+def test_window_codes_figures(tmp_path):
+    window_records(tmp_path, kvco={2: 45e6, 5: 25e6})
+    figures = figures_of(run_measure("window_codes", tmp_path))
+    assert figures["f_low_ghz"] == pytest.approx(2.425, rel=1e-4)
+    assert figures["f_high_ghz"] == pytest.approx(2.624, rel=1e-4)
+    # bands 24 MHz wide, 25 MHz apart, except code 2 at 54 MHz, so codes 0 and 1 overlap by -1 MHz
+    assert figures["overlap_mhz"] == pytest.approx(-1, abs=0.05)
+    assert figures["kvco_min_mhz_v"] == pytest.approx(20, rel=1e-3)
+    assert figures["kvco_max_mhz_v"] == pytest.approx(45, rel=1e-3)
+
+
+@pytest.mark.parametrize("gap_code", [1, 6])
+def test_window_codes_overlap_takes_the_widest_gap(tmp_path, gap_code):
+    window_records(tmp_path, kvco={code: 40e6 for code in range(8)}, gap_code=gap_code)
+    figures = figures_of(run_measure("window_codes", tmp_path))
+    # 48 MHz bands 25 MHz apart overlap by 23 MHz, and the shifted code leaves 48 - 55 = -7 MHz
+    assert figures["overlap_mhz"] == pytest.approx(-7, abs=0.05)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("absent", "cannot read"),
+    ("no vtune", "no vector vtune"),
+    ("one end", "not across a window"),
+])
+def test_window_codes_fail_on_a_missing_or_garbled_record(tmp_path, damage, message):
+    window_records(tmp_path)
+    path = tmp_path / "window_3_high.dat"
+    if damage == "absent":
+        path.unlink()
+    elif damage == "no vtune":
+        path.write_text(path.read_text().replace("vtune", "vtunx", 1))
+    elif damage == "one end":
+        waves = read_wrdata(path)
+        waves["vtune"] = np.full_like(waves["time"], 0.3)
+        write_wrdata(path, waves)
+    result = run_measure("window_codes", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert message in result.stderr
