@@ -578,3 +578,111 @@ Model's harmonic records too narrow for a changed tank
 - Fix: the harmonic pass records the pair at 0.97, 1.03 and 1.09 of the refined amplitude,
   centred where the balance lands, and the feed search runs to 0.5 nH a side. On commit cc1257a
   model_agreement stayed at 0.21% or better at every corner, and every changed tank solved.
+
+Switch nodes outside the rails on code steps
+--------------------------------------------
+
+- Seen: the code_step bench steps the code from 011 to 100 while the macro runs, once in each
+  of eight runs, with the step placed at phases spread over one period, so that three units
+  turn off and four turn on at each phase. With each bit driving its switches and pull-downs
+  directly (commit 5338d74), the units that turned off took their switch nodes 706 mV below
+  ground at slow_cold_rclow, worst at 50 degrees after a rising zero crossing of the tank
+  (``signoff sim signoff/vco.toml code_step --corner slow_cold_rclow`` on a working tree with
+  the bench and that bank).
+- Cause: a switch that opens in about 100 ps freezes each MIM's charge at the instant of the
+  step. Once open, each switch node follows its tank node by about 0.86 of the swing around the
+  frozen level (kA, about 0.56 V at slow_cold), so a unit that opens near a tank peak swings one
+  node down to about 2kA below the tied level. The offset is differential, so turning the pull-downs off
+  first does not remove it, and the held-code figures never see it.
+- Fix: each bit's switch gates ramp through one 14 um strip of res_high_po_0p35 (16.8 kOhm
+  typical) into a MOS load of three nfet_01v8_lvt fingers at L = 1 um, which brings every bit's
+  gate node to about 100 fF. While the switch's conductance passes the MIMs' reactance the unit
+  bleeds its differential charge over several cycles instead of freezing it. Design runs on the
+  schematics with an ideal resistor into 200 fF gave 168 mV, 36 mV and 29 mV at slow_cold_rclow
+  for time constants of 0.32 ns, 0.85 ns and 2.1 ns (``signoff sim ... --schematic`` on
+  uncommitted working trees), which set the ramp.
+- The pull-downs take the ramped gate too. Their threshold (nfet_01v8) sits about 0.15 V above
+  the lvt switch's, so they come on only after the switch has closed and go off before it
+  opens. The holds still follow the bit through the inverter, ahead of the ramp, so at
+  turn-off they start lifting the tied nodes while the switch still shunts the swing, and at
+  turn-on they are off before the pull-downs pull the nodes to ground.
+- The ramp is fastest where the resistor is lowest. At slow_cold_rclow its slope through the
+  switch threshold (0.68 V, tables/gmid_nfet_01v8_lvt_slow_cold.csv) is 0.73 V/ns rising
+  (bit 2) and 0.45 V/ns and 0.63 V/ns falling (bits 1 and 0), from the code_step deck of
+  commit 550cd78 run by hand with the gate nodes saved, step at the first phase.
+- Result on commit cf541cf (``signoff sim signoff/vco.toml code_step --corner
+  slow_cold_rclow,slow_cold,fast_hot``): row switch_steps reads 43.9 mV, 42.3 mV and 29.6 mV,
+  about what an on unit's nodes show with the code held (35 mV below ground at slow_cold).
+  The figure was 706 mV before. Each corner costs about 90 s to 100 s of CPU.
+- The devices sit on the bit side, so the held-code figures moved only through the 12.1 um of
+  tank spine that the taller cell adds (an estimated 1 fF a tank node of met4). On commit 550cd78
+  against the clean-clone run of cc1257a: the lowest frequency at slow_cold_rclow went from
+  2.319 GHz to 2.3173 GHz and the highest at fast_hot_rchigh from 2.564 GHz to 2.5622 GHz
+  (``signoff sim signoff/vco.toml tuning``), bank_loss stayed at 83.0 uS (``signoff run
+  signoff/vco_bank.toml``), and tuning's switch_excursion_mv at fast_hot from -191 mV to
+  -190.8 mV. code_settle stayed at 5.9 ns (slow_cold) and 6.1 ns (fast_hot), against 5.8 ns and
+  4.2 ns before, and the oscillation kept running through every step. With the larger units of
+  the next note (commit cf541cf) it reads 5.9 ns and 6.2 ns.
+
+Band edges inside the tuning window
+-----------------------------------
+
+- Seen: with vtune held 0.3 V inside either rail, as a PLL's charge pump leaves it, code 111 at
+  slow_cold_rclow ran at 2.3506 GHz on the leaves with capacitance, 9.4 MHz below 2.36 GHz (the
+  review's run, M2), and the flat macro with resistance runs about 19 MHz above that extraction
+  at this edge.
+- Cause: the varactor's capacitance changes fastest near vtune = 0, so the bottom 0.3 V of vtune
+  held 32 of the 41.5 MHz that the band had below 2.36 GHz at this corner. The band had been
+  placed for vtune at the rails.
+- First attempt: the bank's units grew from 4.0 x 4.0 um to 4.0 x 4.4 um, taller rather than
+  wider so that the tank spines stay on the pair's centre lines. The window's bottom edge kept
+  33.4 MHz at slow_cold_rclow (``signoff sim signoff/vco.toml window`` on a working tree), short
+  of the 39 MHz that leaves about 20 MHz on the flat macro with resistance.
+- Fix: the units are 4.0 x 4.5 um, 12.6 fF more at code 111 at the low capacitance corner. A
+  unit's loss grows with the square of its MIM, so the switch widened from 6.0 um to 6.6 um, and
+  bank_loss reads 93.4 uS at slow_cold against the row's 100 uS. The fixed pair and the
+  varactor are unchanged. Margins inside the window on the leaves with capacitance, commit
+  cf541cf (``signoff sim signoff/vco.toml window`` at every corner):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Code 111, vtune = 0.3 V (GHz)
+       - Below 2.36 GHz (MHz)
+       - Code 000, vtune = vdd - 0.3 V (GHz)
+       - Above 2.52 GHz (MHz)
+     * - typical
+       - 2.2216
+       - 138.4
+       - 2.5836
+       - 63.6
+     * - slow_cold
+       - 2.2340
+       - 126.0
+       - 2.6112
+       - 91.2
+     * - fast_hot
+       - 2.2265
+       - 133.5
+       - 2.5688
+       - 48.8
+     * - slow_cold_rclow
+       - 2.3212
+       - 38.8
+       - 2.6282
+       - 108.2
+     * - fast_hot_rchigh
+       - 2.1467
+       - 213.3
+       - 2.5531
+       - 33.1
+
+- With every leaf extracted with resistance (``signoff sim benches/rc_edges.toml window``),
+  code 111 at 0.3 V runs at 2.3406 GHz at slow_cold_rclow, 19.4 MHz inside. The flat macro with
+  resistance ran about 19 MHz above the leaves with capacitance at this edge in the review's run,
+  which would leave about 20 MHz there. The flat macro was not run here. At fast_hot_rchigh the
+  same extraction puts code 000 at vdd - 0.3 V at 2.5765 GHz, 56.5 MHz inside.
+- At slow_cold adjacent codes overlap by 23.7 MHz inside the window, and each code's mean Kvco
+  across it runs from 58.8 MHz/V to 79.1 MHz/V, a ratio of 1.34 (``signoff sim
+  signoff/vco.toml window_codes --corner slow_cold``).
