@@ -428,3 +428,136 @@ device, the model not fitted to the circuit that judges it, and the common-centr
 layouts. Its own runs on the landed commit passed with the reference at -10% and +10%, at ss,
 1.62 V and 85 C, at ff, 1.98 V and -40 C, with a 1 us supply ramp and en tied high, and over
 a nine-point vtune sweep that was monotonic at typical and slow_cold.
+
+Review of the drawn macro
+-------------------------
+
+After every row was met on the drawn leaves, one reader reviewed the drawn macro as at a
+tape-out review, with the records of a clean-clone run, and simulated the flat macro extracted
+with resistance once. Two more readers then checked the plans for the integration work and for
+this sign-off, by arithmetic on the project's records. Their findings are below in our words.
+S2 to S4 concern the tail-current setting and the second phase-noise method, which are not
+built yet, so nothing covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The macro's lines from the buffers to the pin edge were in no bench. They hold about
+       14 fF on outp and 16 fF on outn, part of it to b2, en and vtune, and with them the
+       slow_cold clock swing fell to 86% to 89%. The spines' resistance between the leaves was
+       missing for the same reason.
+     - serious
+     - lcvco/lines.py writes cells/vco_lines.spice from the flat extraction of vco_core less its
+       leaves' own, every load above 0.5 fF, in place of the old estimates. The flat macro with
+       resistance runs in signoff/vco_flat.toml. The buffer grew, and the clock lines moved off
+       b2 and vtune.
+     - Row function_corners at every corner with the generated loads, and the ``[[rebuilt]]``
+       check of cells/vco_lines.spice after ``make layout`` (CI). Rows flat_clock_swing,
+       flat_function_typical, flat_startup and the four flat_band rows in signoff/vco_flat.toml
+       (CI).
+   * - M2
+     - The band held only with vtune at the rails, which no charge pump reaches. At
+       slow_cold_rclow code 111 ran at 2.3506 GHz with vtune at 0.3 V.
+     - serious
+     - The bank's units grew from 4.0 um by 4.0 um to 4.0 um by 4.5 um, with the switches
+       widened to keep the bank's loss.
+     - Rows window_low and window_high at every corner and window_overlap at slow_cold in
+       signoff/vco.toml, and flat_band_bottom_window and flat_band_top_window on the flat
+       macro (CI).
+   * - M3
+     - The pair's own row ran on an ideal 450 uA tail, which pulled ntail below ground at
+       slow_cold and made slow_cold read as the strongest corner.
+     - moderate
+     - The pair bench is biased by the drawn tail from the bench reference, with the coils on
+       its nodes. slow_cold is now the weakest corner.
+     - Row pair_conductance in signoff/vco_pair.toml, with vco_tail extracted there (CI).
+   * - M4
+     - The kit's MOS models are quasi-static, so the varactor's channel had no loss and its
+       bench read a Q of 600 to 2850. The datasheet gave the tank Q at code 000 alone.
+     - moderate
+     - 19.5 kOhm between tankp and tankn in both top cells and the loop-gain deck, from one
+       finger's triode conductance at VDS = 0 (design note "Varactor channel loss"). The model
+       prints the tank Q at every point.
+     - Rows loop_gain and loop_gain_rc over 40 samples at slow_cold (CI). The model bench's
+       q_CODE_VTUNE figures at every corner (CI).
+   * - M5
+     - The circuit fault meant to move the model moved none of its frequencies.
+     - minor
+     - The planted fault bank_units_missing leaves two of bit 2's four units out of the bank's
+       schematic and layout, which the model reads through its bank runs.
+     - The faults check of signoff/vco.toml, by row window_low (CI).
+   * - M6
+     - On the flat macro with resistance the slow_cold clock swing was 59% to 61%, although the
+       output inverter's supply and gate drive matched the leaves' run.
+     - serious
+     - The output inverter was slew limited, and the lines' capacitance took it off both rails
+       (design note "Clock swing on the flat macro with resistance"). Both buffer stages were
+       widened.
+     - Row flat_clock_swing at typical, slow_cold and fast_hot (CI).
+   * - S1
+     - A switch that opens in 100 ps freezes its MIMs' charge at the phase of the step, so
+       sequencing alone cannot keep the switch nodes inside the rails, and a step at one fixed
+       time samples one phase.
+     - serious
+     - Each bit's switch gates ramp through a poly resistor into a MOS load, and the pull-downs
+       share the ramp with a higher threshold.
+     - Row switch_steps (code_step bench) at slow_cold, slow_cold_rclow and fast_hot. Rows
+       code_settle and restart at slow_cold and fast_hot (CI).
+   * - S2
+     - At a low tail-current setting the slow_cold loop gain falls to about 1.0 with
+       resistance, and a radio cannot tell its corner.
+     - serious
+     - Not built yet. Every setting must meet every binding row at every corner.
+     - None yet.
+   * - S3
+     - The lowest setting's swing is too small for a 90% clock at slow_cold.
+     - serious
+     - Not built yet. The lowest setting must keep at least 0.28 mA of tail.
+     - None yet.
+   * - S4
+     - The impulse-sensitivity phase noise at five corners would add about 70% to CI's time.
+     - moderate
+     - Not built yet. It will run at typical and the nominal setting only.
+     - None yet.
+   * - W1
+     - The new runs cost about 43 CPU minutes on top of 83.
+     - serious
+     - The budget is 150 CPU minutes, each new row runs only at the corners that bound it, and
+       the window points and the new fault share one short deck.
+     - The CPU time of each configuration, printed at the end of .ci/run.
+   * - W2
+     - The top cell could not hold the flat-less-leaves loads as planned: the model's reader
+       stopped on a tank-node coupling to another net, loads beside the old estimates counted
+       twice, and a staleness test in ``make test`` would run before any GDS exists.
+     - serious
+     - The generated file replaces the old estimates, and tank-node couplings to other nets go
+       to vss in it. The model's reader follows its include. The varactor's loss is one
+       resistor across the tank. The check is a ``[[rebuilt]]`` entry after ``make layout``
+       and ``make lines``.
+     - The model's reader tests, row model_agreement and the ``[[rebuilt]]`` check (CI).
+   * - W3
+     - Pull-downs that follow the bit while the switch gate still ramps drag the switch nodes
+       below ground at turn-on, and a row on turn-offs alone would miss it.
+     - moderate
+     - The pull-downs' threshold sits above the switch's on the same ramp. The code_step bench
+       reads the units just turned on as well as those just turned off.
+     - Row switch_steps, and the measurement's test with a dip just after a 0-to-1 step.
+   * - W4
+     - The window's 20 MHz target was set on the leaves with capacitance, which run about
+       19 MHz below the flat macro with resistance at the bottom edge.
+     - moderate
+     - The bank grew for 20 MHz on the flat macro with resistance.
+     - Rows flat_band_bottom_window and flat_band_top_window (CI). The README's margin table
+       on three extractions.
+   * - W5
+     - A poly-resistor ramp is fastest at res low, a corner that the planned row did not run.
+     - moderate
+     - The ramp is specified by its slope through the switch threshold at slow_cold_rclow.
+     - Row switch_steps at slow_cold_rclow (CI).
