@@ -10,16 +10,21 @@ Every part but the coils is drawn: the pair, the tail mirror, the bank, the vara
 two buffers are leaf cells, one gdstk script a cell, and vco_core places them by abutment as
 one macro. The whole-circuit benches simulate the leaves as Magic extracts them, with
 capacitance only, and the divider flip-flops of the benches on the kit's own layout extracted.
+The macro's own lines between the leaves and to the pin edge are in the top cell as the flat
+extraction gives them, and the macro extracted whole with resistance is run as well.
 A Python behavioural model predicts the frequency, swing and phase noise from block runs at
 each corner, and is held to the transistors by row model_agreement.
 
 Each figure is marked with its source:
 
 - extracted: the whole circuit on transistors with every drawn leaf and the flip-flops
-  extracted, from ``signoff run`` on the configurations in signoff/, as .ci/run calls it on a
-  clean clone of commit cc1257a, unless the row names another run;
+  extracted, joined by name, with the macro's lines (cells/vco_lines.spice), from ``signoff
+  run`` on the configurations in signoff/, as .ci/run calls it on a clean clone of commit
+  991d763, unless the row names another run;
 - extracted with resistance: the same leaves extracted with resistance as well
   (signoff/vco_rc.toml, or the design run named);
+- flat with resistance: the drawn macro vco_core extracted whole with resistance, with the
+  coils and the divider flip-flops (signoff/vco_flat.toml), in the same run;
 - schematic: the same benches on the schematics of every cell, with the run named;
 - model: the behavioural model, whose block runs use the same extracted cells.
 
@@ -41,8 +46,8 @@ those figures.
   The tank's common mode then sits near vdd - VSG of the pfet, which puts the varactor's
   inversion edge inside 0 V to vdd.
 - The tail current is set near the edge between the current-limited and the voltage-limited
-  regimes that the paper analyses, and the macro draws 0.87 mA from 1.8 V (1.6 mW) at
-  typical.
+  regimes that the paper analyses, and the macro draws 1.15 mA from 1.8 V (2.1 mW) at
+  typical, 0.48 mA of it in the two buffers.
 - The coils are patterned-ground-shield spirals, each modelled as a 10-section ladder with
   the coupling between the two coils.
 - Each tank node drives an AC-coupled, self-biased inverter pair, so the outputs are
@@ -135,98 +140,161 @@ project rows follow the specification's rows.
      - Source
    * - Frequency at code 011, vtune = vdd/2
      - 2.36 GHz to 2.52 GHz at typical
-     - 2.446 GHz
+     - 2.429 GHz
      - typical
      - extracted
    * - Lowest frequency over every code and vtune end, before trim
      - at most 2.36 GHz
-     - 2.319 GHz
+     - 2.294 GHz
      - slow_cold_rclow
      - extracted
    * - Highest frequency over every code and vtune end, before trim
      - at least 2.52 GHz
-     - 2.564 GHz
+     - 2.557 GHz
      - fast_hot_rchigh
      - extracted
    * - Smallest overlap of adjacent codes
      - at least 0
-     - 59.5 MHz
+     - 54.7 MHz
      - slow_cold
      - extracted
    * - Divider clock swing at code 011
      - at least 90% of vdd
-     - 100.8%
+     - 100.4%
      - fast_hot
      - extracted
    * - Smallest differential tank swing
      - at least 0.6 Vpp
-     - 2.08 Vpp
+     - 1.98 Vpp
      - fast_hot_rchigh
      - extracted
    * - Start-up to 90% swing from a 1 mV imbalance
      - at most 50 ns
-     - 15.9 ns
+     - 17.2 ns
      - slow_cold
      - extracted
    * - Total current, worst code
      - at most 4 mA at typical
-     - 0.89 mA
+     - 1.18 mA
      - typical
      - extracted
    * - Small-signal loop gain, code 111, vtune = 0, 40 mismatch samples
      - at least 2
-     - 2.91
+     - 2.55
      - slow_cold
      - extracted
    * - Model frequency against the transistors, codes 000 and 111
      - at most 1%
-     - 0.21%
+     - 0.14%
      - typical
      - model and extracted
    * - Phase noise at 1 MHz (stretch, estimate)
      - at most -110 dBc/Hz at typical
-     - -121.0 dBc/Hz
+     - -120.4 dBc/Hz
      - typical
      - model
    * - Start-up at code 111 over 20 mismatch samples (project row)
      - at most 50 ns
-     - 16.2 ns
+     - 18.5 ns
      - slow_cold
      - extracted
    * - Tank node beyond the rails, every code and vtune end (project row)
      - at most 100 mV
-     - 46.7 mV
+     - 40.1 mV
      - fast_hot
      - extracted
    * - Settling after a code step while running (project row)
      - at most 20 ns
-     - 5.8 ns
+     - 6.6 ns
      - slow_cold
      - extracted
    * - Restart after 50 ns with en low (project row)
      - at most 50 ns
-     - 7.3 ns
+     - 7.7 ns
+     - slow_cold
+     - extracted
+   * - Switch nodes beyond the rails on a code step, worst of eight phases (project row)
+     - at most 100 mV
+     - 44.0 mV
+     - slow_cold_rclow
+     - extracted
+   * - Code 111 at vtune = 0.3 V (project row)
+     - at most 2.36 GHz
+     - 2.325 GHz
+     - slow_cold_rclow
+     - extracted
+   * - Code 000 at vtune = vdd - 0.3 V (project row)
+     - at least 2.52 GHz
+     - 2.554 GHz
+     - fast_hot_rchigh
+     - extracted
+   * - Smallest overlap of adjacent codes, vtune 0.3 V to vdd - 0.3 V (project row)
+     - at least 0 at slow_cold
+     - 25.1 MHz
      - slow_cold
      - extracted
    * - Loop gain with resistance, 40 mismatch samples (project row)
      - at least 2
-     - 2.36
+     - 2.09
      - slow_cold
      - extracted with resistance
    * - Off bank unit's switch node beyond the rails, code held (project row)
      - at most 100 mV at fast_hot
-     - -191 mV
+     - -183 mV
      - fast_hot
      - extracted
    * - Buffer bias settling after en (project row)
      - at most 50 ns
-     - 25.9 ns
+     - 24.8 ns
      - slow_cold
      - extracted
 
-Every row is met. signoff prints each whole-circuit row as "met", because every cell of the
-benches is extracted. signoff/pending holds one item of the project's own, bank_switch_steps,
-which "Changes while running" below describes.
+Every row is met, and signoff/pending is empty. signoff prints each whole-circuit row as "met",
+because every cell of the benches is extracted.
+
+The flat macro with resistance holds the rows of signoff/vco_flat.toml. Each is a project row
+that runs at the corners named, because a 40 ns run of the flat macro takes 3 to 8 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 14 26
+
+   * - Row (flat with resistance)
+     - Limit
+     - Worst
+     - Corner
+   * - Frequency at code 011, vtune = vdd/2
+     - 2.36 GHz to 2.52 GHz
+     - 2.447 GHz
+     - typical
+   * - Divider clock swing at code 011
+     - at least 90% of vdd
+     - 93.5%
+     - typical, slow_cold, fast_hot
+   * - Start-up to 90% swing from a 1 mV imbalance, code 111
+     - at most 50 ns
+     - 22.6 ns
+     - slow_cold
+   * - Code 111 at vtune = 0
+     - at most 2.36 GHz
+     - 2.3041 GHz
+     - slow_cold_rclow
+   * - Code 111 at vtune = 0.3 V
+     - at most 2.36 GHz
+     - 2.3378 GHz
+     - slow_cold_rclow
+   * - Code 000 at vtune = vdd
+     - at least 2.52 GHz
+     - 2.5716 GHz
+     - fast_hot_rchigh
+   * - Code 000 at vtune = vdd - 0.3 V
+     - at least 2.52 GHz
+     - 2.5685 GHz
+     - fast_hot_rchigh
+   * - Differential tank swing at those four points
+     - at least 0.6 Vpp
+     - 2.03 Vpp
+     - slow_cold_rclow, fast_hot_rchigh
 
 Each drawn leaf and the macro has a configuration of its own with one row on that cell alone.
 
@@ -238,9 +306,9 @@ Each drawn leaf and the macro has a configuration of its own with one row on tha
      - Limit
      - Worst, corner
    * - vco_pair
-     - negative conductance at 0.3 V peak and 2.44 GHz
+     - negative conductance at 0.3 V peak and 2.44 GHz, biased by the drawn tail
      - at least 600 uS
-     - 1728 uS, fast_hot
+     - 1621 uS, slow_cold
    * - vco_tail
      - tail over 4.5 times the reference at 0.35 V drain
      - at most 10% off
@@ -248,7 +316,7 @@ Each drawn leaf and the macro has a configuration of its own with one row on tha
    * - vco_bank
      - differential loss conductance at code 111
      - at most 100 uS
-     - 83.0 uS, slow_cold
+     - 93.3 uS, slow_cold
    * - vco_varactor
      - capacitance span from vtune = 0 to vdd
      - at least 28.3 fF
@@ -256,11 +324,11 @@ Each drawn leaf and the macro has a configuration of its own with one row on tha
    * - vco_buffer
      - bias settling after en
      - at most 50 ns
-     - 25.9 ns, slow_cold
+     - 24.8 ns, slow_cold
    * - vco_core
      - tankp and tankn capacitance difference over their mean
      - at most 1%
-     - 0.18%, slow_cold
+     - 0.08%, slow_cold
 
 Electrical characteristics
 --------------------------
@@ -279,81 +347,95 @@ Every figure in this table is extracted, from the run named at the top.
      - fast_hot_rchigh
    * - Frequency (GHz)
      - code 011, vtune = vdd/2
-     - 2.446
-     - 2.471
-     - 2.421
-     - 2.522
-     - 2.372
+     - 2.429
+     - 2.455
+     - 2.403
+     - 2.511
+     - 2.351
    * - Lowest frequency (GHz)
      - every code and vtune end
-     - 2.239
-     - 2.239
-     - 2.249
-     - 2.318
-     - 2.174
+     - 2.213
+     - 2.208
+     - 2.224
+     - 2.294
+     - 2.144
    * - Highest frequency (GHz)
      - every code and vtune end
-     - 2.593
-     - 2.621
-     - 2.580
-     - 2.638
-     - 2.564
+     - 2.591
+     - 2.622
+     - 2.574
+     - 2.639
+     - 2.557
    * - Smallest overlap of adjacent codes (MHz)
      - vtune 0 V to vdd
-     - 75.6
-     - 59.5
-     - 86.0
-     - 75.1
-     - 68.0
+     - 69.9
+     - 54.7
+     - 79.8
+     - 71.9
+     - 61.4
+   * - Lowest frequency in the window (GHz)
+     - code 111, vtune = 0.3 V
+     - 2.223
+     - 2.236
+     - 2.228
+     - 2.325
+     - 2.147
+   * - Highest frequency in the window (GHz)
+     - code 000, vtune = vdd - 0.3 V
+     - 2.589
+     - 2.621
+     - 2.571
+     - 2.639
+     - 2.554
    * - Differential tank swing (Vpp)
      - code 011, vtune = vdd/2
-     - 2.50
-     - 2.62
-     - 2.26
-     - 2.68
-     - 2.22
+     - 2.38
+     - 2.48
+     - 2.17
+     - 2.55
+     - 2.12
    * - Smallest differential tank swing (Vpp)
      - every code and vtune end
-     - 2.36
-     - 2.44
-     - 2.16
-     - 2.55
-     - 2.08
+     - 2.23
+     - 2.28
+     - 2.06
+     - 2.41
+     - 1.98
    * - Clock swing (% of vdd)
      - code 011, vtune = vdd/2
-     - 103.3
-     - 105.8
-     - 100.8
-     - 105.3
-     - 101.3
+     - 103.1
+     - 105.0
+     - 100.4
+     - 103.9
+     - 101.1
    * - Clock duty cycle (%)
      - code 011, vtune = vdd/2, worse output
-     - 52.2
-     - 55.4
-     - 51.0
-     - 55.6
-     - 51.0
+     - 46.8
+     - 47.0
+     - 47.6
+     - 46.6
+     - 47.6
    * - Start-up time (ns)
      - en edge to 90% swing from a 1 mV imbalance, worse of codes 000 and 111
-     - 13.4
-     - 15.9
-     - 12.5
-     - 14.7
-     - 13.2
+     - 13.9
+     - 17.2
+     - 13.0
+     - 15.8
+     - 13.8
    * - Buffer bias settling (ns)
      - en edge until the first stage's input is within 10 mV of its output
-     - 7.4
-     - 25.9
-     - 4.5
-     - 19.2
-     - 5.4
+     - 7.6
+     - 24.8
+     - 4.6
+     - 20.0
+     - 5.0
    * - Total current (mA)
      - vdd and iref, buffers included, worst code
-     - 0.89
-     - 0.76
-     - 1.08
-     - 0.75
-     - 1.07
+     - 1.18
+     - 0.98
+     - 1.51
+     - 0.97
+     - 1.49
    * - Reference current taken (uA)
      - code 011, vtune = vdd/2
      - 98.8
@@ -363,57 +445,60 @@ Every figure in this table is extracted, from the run named at the top.
      - 99.5
    * - Tail headroom (mV)
      - mean tail node above the tail's knee, code 011
-     - 439
-     - 167
-     - 738
-     - 154
-     - 749
+     - 467
+     - 195
+     - 761
+     - 183
+     - 772
    * - Tank node beyond the rails (mV)
      - every code and both vtune ends
-     - 39.7
-     - 23.1
-     - 46.7
-     - 23.8
-     - 46.6
+     - 30.3
+     - 8.3
+     - 40.1
+     - 9.4
+     - 39.9
    * - Largest tank node to rail voltage (V)
      - every code and both vtune ends
-     - 1.840
-     - 1.643
-     - 2.027
-     - 1.644
-     - 2.027
+     - 1.830
+     - 1.628
+     - 2.020
+     - 1.629
+     - 2.020
    * - Off unit's switch node beyond the rails (mV)
      - every code with an off unit and both vtune ends
-     - -208
-     - -223
-     - -191
-     - -278
-     - -141
+     - -201
+     - -220
+     - -183
+     - -279
+     - -136
 
-The loop gain at code 111 and vtune = 0 lies between 2.91 and 3.16 over 40 mismatch samples at
-slow_cold, and between 2.36 and 2.57 with every drawn leaf extracted with resistance
-(signoff/vco_rc.toml). Over 20 mismatch samples at slow_cold and code 111 the start-up takes
-14.0 ns to 16.2 ns from a kick of 0.999 mV to 1.003 mV, while the en edge alone leaves 0.05 mV
-to 0.56 mV across the tank. The supply current with en low comes from a run on the schematics,
-before the core was drawn. It is 0.014 uA at typical, 0.0001 uA at slow_cold and 2.1 uA at
-fast_hot (``signoff sim signoff/vco.toml powerdown --corner CORNER`` on commit
-82f87ab). The input capacitance of one buffer is 10.3 fF at typical and 2.44 GHz on its
-extraction (``buffer`` block bench, cin_ff, on commit 0e4589a with the buffer's layout key in a
-scratch copy of the configuration), against 7.5 fF on the schematic. The other crossings of
-process, supply and temperature were run once outside CI on the schematics, and their figures
-are in the note "Corner crossings".
+
+The loop gain at code 111 and vtune = 0 lies between 2.55 and 2.77 over 40 mismatch samples at
+slow_cold, and between 2.09 and 2.28 with every drawn leaf extracted with resistance
+(signoff/vco_rc.toml). Both include the varactor's channel loss (see "Tank Q" below). Over 20
+mismatch samples at slow_cold and code 111 the start-up takes 14.8 ns to 18.5 ns from a kick of
+0.999 mV to 1.005 mV, while the en edge alone leaves 0.04 mV to 0.43 mV across the tank.
+
+Two block figures are not in any row, and were run again on the drawn macro's leaves with
+``signoff sim signoff/vco.toml BENCH --corner typical,slow_cold,fast_hot`` on commit ef578c6,
+which has the circuits of the run above. The supply current with en low (powerdown bench) is
+0.038 uA at typical, 0.0002 uA at slow_cold and 4.3 uA at fast_hot. The input capacitance of
+one buffer at 2.44 GHz (buffer bench, cin_ff) is 14.2 fF at typical, 13.6 fF at slow_cold and
+14.1 fF at fast_hot, on its extraction with capacitance only. The other crossings of process,
+supply and temperature were run once outside CI on the schematics, before the core was drawn,
+and their figures are in the note "Corner crossings".
 
 Peak voltage on the devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every device on a tank node has its other terminal at a rail or between them, so the largest
 voltage across any device of the macro is the largest tank node to rail voltage above. It is
-2.027 V at fast_hot and fast_hot_rchigh, between a tank node at its peak and the varactor's
-channel at vtune = 0, against the 1.95 V to which the kit's models hold. The excess is 77 mV,
+2.020 V at fast_hot and fast_hot_rchigh, between a tank node at its peak and the varactor's
+channel at vtune = 0, against the 1.95 V to which the kit's models hold. The excess is 70 mV,
 reached only at the peaks at the highest supply and temperature. At slow_cold the largest is
-1.643 V. The row on the tank nodes allows them 100 mV beyond the rails, and they pass vdd by at
-most 46.7 mV. The one case outside these corners is open: when the code steps while the macro
-runs, an off unit's switch nodes dip up to 0.72 V below ground (see "Changes while running").
+1.628 V. The row on the tank nodes allows them 100 mV beyond the rails, and they pass vdd by at
+most 40.1 mV. When the code steps while the macro runs, the switch nodes of the units that
+change stay within 44.0 mV of the rails (row switch_steps, see "Changes while running").
 
 Changes while running
 ---------------------
@@ -439,57 +524,91 @@ of single cycles spread by at most 39 ppm on commit e6eb035, so the crossing int
      - fast_hot
    * - Settling after a code step, worst step (ns)
      - at most 20
-     - 5.83
-     - 4.16
+     - 6.58
+     - 6.30
    * - Settling, 011 to 100 (ns)
      -
-     - 5.22
-     - 3.91
+     - 4.21
+     - 5.48
    * - Settling, 100 to 000 (ns)
      -
-     - 1.01
-     - 2.26
+     - 4.61
+     - 5.71
    * - Settling, 000 to 111 (ns)
      -
-     - 5.83
-     - 4.16
+     - 6.58
+     - 4.89
    * - Settling, 111 to 000 (ns)
      -
-     - 1.68
-     - 2.73
+     - 3.99
+     - 6.30
    * - Smallest cycle swing after a step (% of the code's final swing)
      -
-     - 85.2
-     - 99.9
+     - 75.6
+     - 95.5
    * - Restart to 90% swing after 50 ns with en low (ns)
      - at most 50
-     - 7.29
-     - 7.03
+     - 7.69
+     - 7.09
    * - Kick's own first peak at the restart (mV)
      - 1 mV within 10%
-     - 1.02
-     - 1.00
-   * - Off unit's switch node beyond the rails while the code steps (mV)
+     - 1.01
+     - 0.99
+   * - Switch nodes beyond the rails while the code steps (mV)
      -
-     - 687
-     - 572
+     - 41.6
+     - 27.4
 
 The restart takes about half the start-up time from the operating point, because 50 ns with en
 low is too short for the tank's common mode to climb back. On commit e6eb035 it was 0.91 V at the restart against
 1.35 V at the operating point at slow_cold, and 1.70 V against 1.98 V at fast_hot, so the pair
 has gain as soon as the tail conducts.
 
-A unit that turns off starts with its switch nodes at ground, and its capacitors carry the
-tank's swing onto them at once, so the first troughs after the step go 0.54 V (fast_hot) to
-0.72 V (slow_cold) below ground on the running bench's first run (commit e6eb035), and 572 mV
-and 687 mV in the run above. The nodes stay below -0.1 V for up to 1 ns, until the devices on
-them have conducted enough charge to lift them to their off level (0.28 V to 1.40 V at
-slow_cold). The hold devices' gates are at vdd meanwhile, so their gate oxide sees up to about
-2.5 V at fast_hot for that time. This is far beyond the 100 mV that row bank_switch_swing
-allows an off unit with the code held, and it causes the swing's dip at slow_cold. It is listed
-in signoff/pending as bank_switch_steps, and no row judges it yet. Until a delayed switch drive
-is built, a code step while running costs that stress once a step, and a band calibration that
-steps the code a few times at power-up keeps it rare.
+Each bit's switch gates ramp through a poly resistor (res_high_po_0p35, 14 um) into a MOS load
+of about 100 fF, so a switch that opens bleeds its capacitors' charge over several cycles
+instead of freezing it at the phase of the step. The pull-downs share the ramp but have a
+higher threshold, so they come on after the switch has closed and go off before it opens. The
+ramp's slope through the switch threshold (0.68 V) at its fastest corner, slow_cold_rclow, is
+0.73 V/ns rising and 0.45 V/ns to 0.63 V/ns falling (design run on commit 550cd78, see the note
+"Switch nodes outside the rails on code steps").
+
+The code_step bench steps the code from 011 to 100, which turns three units off and four on, in
+eight runs whose steps land at phases spread over one period of the tank, 45 to 50 degrees
+apart. It reads the switch nodes of the units that turn off and of those that turn on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow_cold
+     - slow_cold_rclow
+     - fast_hot
+   * - Switch nodes beyond the rails, worst of eight phases (mV)
+     - at most 100
+     - 42.2
+     - 44.0
+     - 28.0
+   * - Units turning off (mV, phase)
+     -
+     - 42.2 at 110 deg
+     - 44.0 at 83 deg
+     - 28.0 at 166 deg
+   * - Units turning on (mV, phase)
+     -
+     - 29.6 at 201 deg
+     - 23.8 at 119 deg
+     - 25.4 at 122 deg
+   * - Largest gap between the eight phases (deg)
+     - at most 90
+     - 45.3
+     - 46.3
+     - 49.7
+
+Before the ramp a unit that turned off took its switch nodes 706 mV below ground at
+slow_cold_rclow in the same bench. The ramp costs code_settle about 1 ns against the clean-clone
+run of cc1257a (5.8 ns and 4.2 ns then), because a unit is lossy while its switch passes
+through its threshold, and the oscillation keeps running through every step.
 
 Behavioural model
 -----------------
@@ -524,30 +643,30 @@ drawn leaves as extracted. The worst of the six points at each corner is below.
      - Worst swing error (%)
      - Worst common-mode error (mV)
    * - typical
-     - -0.21
-     - -0.31 to -0.76
-     - 0.49
-     - 4.3
+     - -0.14
+     - -0.17 to -0.59
+     - -0.39
+     - -3.4
    * - slow_cold
-     - -0.18
-     - -0.06 to -0.57
-     - 0.64
-     - 5.1
+     - -0.11
+     - 0.01 to -0.35
+     - -0.41
+     - -3.3
    * - fast_hot
-     - -0.14
-     - -0.49 to -0.79
-     - 0.75
-     - 1.9
+     - -0.11
+     - -0.35 to -0.66
+     - -0.62
+     - -1.8
    * - slow_cold_rclow
-     - -0.18
-     - -0.20 to -0.58
-     - 0.65
-     - 5.2
+     - -0.11
+     - -0.06 to -0.37
+     - -0.43
+     - -3.4
    * - fast_hot_rchigh
-     - -0.14
-     - -0.36 to -0.78
-     - 0.74
-     - 1.9
+     - -0.10
+     - -0.23 to -0.65
+     - -0.61
+     - -1.7
 
 At typical the six points agree as follows (model, then transistors).
 
@@ -559,39 +678,83 @@ At typical the six points agree as follows (model, then transistors).
      - Error (%)
      - Swing (Vpp)
      - Common mode (V)
+     - Tank Q
    * - 000, 0
-     - 2.4532, 2.4574
-     - -0.17
-     - 2.558, 2.571
-     - 1.191, 1.194
+     - 2.4516, 2.4546
+     - -0.12
+     - 2.452, 2.461
+     - 1.207, 1.209
+     - 15.8
    * - 000, vdd/2
-     - 2.5532, 2.5586
-     - -0.21
-     - 2.586, 2.598
-     - 1.187, 1.190
+     - 2.5510, 2.5546
+     - -0.14
+     - 2.478, 2.488
+     - 1.203, 1.205
+     - 15.7
    * - 000, vdd
-     - 2.5892, 2.5933
-     - -0.16
-     - 2.610, 2.620
-     - 1.183, 1.187
+     - 2.5877, 2.5909
+     - -0.12
+     - 2.501, 2.508
+     - 1.200, 1.203
+     - 16.0
    * - 111, 0
-     - 2.2371, 2.2389
-     - -0.08
-     - 2.357, 2.361
-     - 1.221, 1.222
+     - 2.2121, 2.2128
+     - -0.03
+     - 2.230, 2.231
+     - 1.236, 1.237
+     - 13.7
    * - 111, vdd/2
-     - 2.3119, 2.3143
-     - -0.10
-     - 2.379, 2.384
-     - 1.217, 1.219
+     - 2.2842, 2.2849
+     - -0.03
+     - 2.252, 2.254
+     - 1.234, 1.234
+     - 13.6
    * - 111, vdd
-     - 2.3397, 2.3420
-     - -0.10
-     - 2.400, 2.404
-     - 1.214, 1.216
+     - 2.3117, 2.3128
+     - -0.05
+     - 2.272, 2.273
+     - 1.231, 1.232
+     - 13.7
 
-The model's tank Q is 18.3 to 18.4, the loaded one-port differential Q of the coils, wires,
-bank, varactor, buffers and the pair's capacitance.
+The tank Q is the model's loaded one-port differential Q of the coils, wires, bank,
+varactor, buffers and the pair's capacitance, with the varactor's channel loss in. The model
+bench prints it at every point it solves (q_CODE_VTUNE), and the range below runs over
+vtune = 0, vdd/2 and vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q, code 000
+     - Q, code 111
+   * - typical
+     - 15.7 to 16.0
+     - 13.6 to 13.7
+   * - slow_cold
+     - 15.8 to 16.0
+     - 13.3 to 13.4
+   * - fast_hot
+     - 15.6 to 15.9
+     - 13.9 to 14.1
+   * - slow_cold_rclow
+     - 15.9 to 16.1
+     - 14.2 to 14.3
+   * - fast_hot_rchigh
+     - 15.5 to 15.9
+     - 13.0 to 13.1
+
+Tank Q
+~~~~~~
+
+The kit's MOS models are quasi-static, so the varactor's channel has no resistance in any
+simulation, and the varactor bench reads a Q of 600 to 2850. Both top cells and the loop-gain
+deck therefore carry an estimate of the channel's loss, 19.5 kOhm between tankp and tankn. It
+is one finger's triode channel at VDS = 0 (the kit's conductance and gate-to-channel
+capacitance, R/12 for a channel fed from both ends, in series with that capacitance), turned
+into a parallel conductance at 2.44 GHz, averaged over a 0.52 V swing a side about the tank's
+common mode, taken as six fingers across the tank at the worst vtune and corner (fast_hot,
+50.1 uS) and rounded down. The note "Varactor channel loss" has the derivation. It lowers the
+tank Q by 9% to 12%, and the loop gain stays at least 2 with it.
 
 Phase noise estimate
 --------------------
@@ -624,42 +787,42 @@ at its port unless it is a shorted dummy. The worst of the six points at each co
      - Q
      - Ps (uW)
    * - typical
-     - -121.0
-     - 6.48
+     - -120.4
+     - 5.98
      - 1.64
-     - 3.84
-     - 18.4
-     - 338
+     - 3.34
+     - 16.0
+     - 354
    * - slow_cold
-     - -123.7
-     - 4.95
+     - -122.9
+     - 4.62
      - 1.29
-     - 2.66
-     - 18.4
-     - 376
+     - 2.33
+     - 16.0
+     - 388
    * - fast_hot
-     - -119.1
-     - 6.82
+     - -118.5
+     - 6.32
      - 1.97
-     - 3.85
-     - 18.3
-     - 272
+     - 3.34
+     - 15.9
+     - 288
    * - slow_cold_rclow
-     - -123.6
-     - 4.97
+     - -122.8
+     - 4.64
      - 1.29
-     - 2.69
-     - 18.4
-     - 374
+     - 2.35
+     - 16.1
+     - 387
    * - fast_hot_rchigh
-     - -119.2
-     - 6.79
+     - -118.6
+     - 6.28
      - 1.97
-     - 3.81
-     - 18.3
-     - 273
+     - 3.31
+     - 15.9
+     - 289
 
-The stretch row asks for -110 dBc/Hz at typical, and the estimate is 11 dB better. The tail's
+The stretch row asks for -110 dBc/Hz at typical, and the estimate is 10 dB better. The tail's
 noise at 2 f0 is most of F. A capacitor on the tail node or a tail filter would take most of
 it away, and none has been designed because the row is met. The estimate leaves out flicker
 noise, so it does not hold at offsets near the flicker corner.
@@ -694,24 +857,25 @@ one cell that holds the macro's own metal. vco_core itself adds only labels.
      - one row of 10 um fingers, four reference units among eighteen tail units symmetric about
        the centre, the enable switch beside the row
    * - vco_bank
-     - 1666.0
-     - 170.1
-     - tankp and tankn MIM columns mirrored about the axis, the switches between them, the bit
-       lines along the axis, the fixed pair (1.15 um) at the top
+     - 1961.3
+     - 202.1
+     - tankp and tankn MIM columns (4.0 um by 4.5 um units) mirrored about the axis, the
+       switches between them, each bit's ramp resistor and MOS load, the bit lines along the
+       axis, the fixed pair (1.15 um) at the top
    * - vco_varactor
      - 152.6
      - 20.3
      - one row of 24 fingers, tankp's twelve and their mirror image for tankn, every source and
        drain strip on vtune, gates contacted at both ends
    * - vco_buffer
-     - 77.8
-     - 18.4
+     - 117.4
+     - 23.1
      - the input MIM against the spine, its bottom plate straight onto the first inverter's
        gate, the devices in two rows with one poly line for each gate
    * - vco_core
-     - 4887.4
-     - 552.1
-     - the leaves above and vco_wiring, 46.6 um by 104.9 um
+     - 5602.1
+     - 595.0
+     - the leaves above and vco_wiring, 46.6 um by 120.3 um
 
 Pins of vco_core:
 
@@ -723,10 +887,10 @@ Pins of vco_core:
      - Position (um)
    * - tankp, tankn
      - met4
-     - (-11.2, 93.2) and (11.2, 93.2), the spines' upper ends
-   * - outp, b2, en, b1, b0, vtune, outn
+     - (-11.2, 108.6) and (11.2, 108.6), the spines' upper ends
+   * - outp, b2, en, b1, vtune, b0, outn
      - met4
-     - x = -2.8, -2.0, -1.2, -0.4, 1.2, 2.0 and 2.8, on the bottom edge (y = -11.0)
+     - x = -3.4, -2.0, -1.2, -0.4, 0.4, 1.2 and 3.4, on the bottom edge (y = -11.0)
    * - iref
      - met3
      - (23.9, -11.0)
@@ -736,12 +900,14 @@ Pins of vco_core:
 
 The areas and wiring come from ``signoff run`` on each cell's configuration in the clean-clone
 run named at the top. Each passes DRC in KLayout and Magic, LVS and extraction. vco_core's
-extraction is flat, and its row holds tankp and tankn within 0.16% to 0.18% of each other
-(447.7 fF and 446.9 fF at typical with en low and both nodes at 1.1 V). The macro's lines add
-2.1 fF to tankp, 1.7 fF to tankn and 1.5 fF to ntail beyond what the leaves' own extractions
-hold, which the top cell carries as cline_tankp, cline_tankn (2.1 fF each) and cline_ntail. The
-drawings below are redrawn from the built GDS by ``make layout-plots``, and each prints the
-commit of the layout scripts that made it.
+extraction is flat, and its row holds tankp and tankn within 0.06% to 0.08% of each other. Beyond what
+the leaves' own extractions hold, the macro's lines add 4.8 fF to tankp, 4.7 fF to tankn and
+7.0 fF and 7.5 fF to outp and outn, and couple outp to en (3.5 fF) and b2 (1.6 fF) and outn to
+vtune (2.6 fF) and b0 (1.0 fF). ``make lines`` writes these, every load above 0.5 fF, into
+cells/vco_lines.spice from ``signoff extract`` of the macro and of each leaf, and the top cell
+includes it. The flat macro with resistance (signoff/vco_flat.toml) holds them and the spines'
+resistance as drawn. The drawings below are redrawn from the built GDS by ``make
+layout-plots``, and each prints the commit of the layout scripts that made it.
 
 .. image:: plots/vco_core.png
 
@@ -757,14 +923,80 @@ commit of the layout scripts that made it.
 
 .. image:: plots/vco_wiring.png
 
+Tuning window
+-------------
+
+A PLL's charge pump holds vtune about 0.3 V inside either rail, so the band must hold with
+vtune from 0.3 V to vdd - 0.3 V, before trim. Rows window_low and window_high hold the
+window's two ends at every corner, and window_overlap holds the overlap of adjacent codes
+inside it at slow_cold, where the bank's step is largest against the varactor's span. The band
+edges below are from the clean-clone run named at the top (window bench). The overlap and the
+Kvco come from the window_codes bench, which runs every code at both ends of the window: at
+slow_cold in that run, and at the other four corners in a design run outside CI on commit
+991d763 (``signoff sim signoff/vco.toml window_codes --corner CORNER``). Kvco is each code's
+mean slope across the window, (f at vdd - 0.3 V less f at 0.3 V) over vdd - 0.6 V, all on the
+leaves with capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_cold_rclow
+     - fast_hot_rchigh
+   * - Lowest frequency, code 111 at 0.3 V (GHz)
+     - 2.223
+     - 2.236
+     - 2.228
+     - 2.325
+     - 2.147
+   * - Highest frequency, code 000 at vdd - 0.3 V (GHz)
+     - 2.589
+     - 2.621
+     - 2.571
+     - 2.639
+     - 2.554
+   * - Smallest overlap of adjacent codes (MHz)
+     - 57.7
+     - 25.1
+     - 73.6
+     - 39.2
+     - 55.9
+   * - Smallest mean Kvco over the codes (MHz/V)
+     - 73.7
+     - 60.7
+     - 72.5
+     - 66.6
+     - 64.9
+   * - Largest mean Kvco over the codes (MHz/V)
+     - 97.5
+     - 83.2
+     - 95.7
+     - 84.9
+     - 94.0
+   * - Largest over smallest
+     - 1.32
+     - 1.37
+     - 1.32
+     - 1.27
+     - 1.45
+
+Over the five corners the mean Kvco runs from 60.7 MHz/V to 97.5 MHz/V, a ratio of 1.61. The
+slope inside one code is not constant: the varactor's gain peaks below vdd/2 and falls to a
+few MHz/V near vdd, which the model's sweep below shows.
+
+The margins of the window's ends on the three extractions are in the README's band-margin
+table.
+
 Tuning curves and gain
 ----------------------
 
 The curves below are from the model at every code and nine vtune points, with the whole
-circuit at six points a corner as a check (``make sweeps`` on commit ab9b8fe, see the note
-"Tuning sweeps of the behavioural model"). They are model figures, and the spot checks are
-extracted. They predate the drawn varactor, buffers and macro and were not run again on them,
-so the band they show sits up to 14 MHz from the one above.
+circuit at six points a corner as a check (``make sweeps`` on commit bdbbee1, whose circuits
+are those of the clean-clone run, see doc/sweeps.rst). They are model figures, and the spot
+checks are extracted. The supply pushing below comes from the same run.
 
 .. image:: plots/tuning_curves.png
 
@@ -781,9 +1013,9 @@ so the band they show sits up to 14 MHz from the one above.
      - Source
    * - Highest Kvco (MHz/V)
      - code 000
-     - 140 at 0.56 V
-     - 142 at 0.30 V
-     - 144 at 0.87 V
+     - 144 at 0.56 V
+     - 149 at 0.30 V
+     - 147 at 0.87 V
      - model
    * - Lowest Kvco (MHz/V)
      - code 111, top vtune step
@@ -791,22 +1023,27 @@ so the band they show sits up to 14 MHz from the one above.
      - 1
      - 7
      - model
-   * - Smallest overlap of adjacent codes (MHz)
-     - vtune 0 V to vdd
-     - 74.8
-     - 58.7
-     - 85.1
+   * - Kvco inside the window (MHz/V)
+     - every code, steps inside 0.3 V to vdd - 0.3 V
+     - 10 to 144
+     - 2.5 to 149
+     - 25 to 147
      - model
    * - Worst spot-check error (%)
      - codes 000, 011, 111 at vdd/4 and 3 vdd/4
-     - -0.18
-     - -0.17
-     - -0.12
+     - -0.13
+     - -0.11
+     - -0.10
      - model against extracted
 
-Supply pushing at typical, code 011 and vtune held at 0.9 V, is -101.2 MHz/V from the model and
--99.2 MHz/V from the transistors over 1.71 V to 1.89 V. With vtune at vdd/2 the model gives
--47.8 MHz/V, because the varactor then takes back about half of it.
+The local gain inside the window varies far more than each code's mean slope in "Tuning
+window", because the varactor's gain peaks near the tank's common mode less a threshold and
+falls to a few MHz/V near vdd. A loop designed for the peak gain therefore sees its bandwidth
+fall by more than ten times near the top of the window, most at slow_cold.
+
+Supply pushing at typical, code 011 and vtune held at 0.9 V, is -105.8 MHz/V from the model and
+-103.9 MHz/V from the transistors over 1.71 V to 1.89 V. With vtune at vdd/2 the model gives
+-50.6 MHz/V, because the varactor then takes back about half of it.
 
 Figures
 -------
@@ -836,18 +1073,21 @@ and the bottom edge is code 111 at vtune = 0.
 - Coil B must be the mirror image of coil A about the tank axis. The mutual inductance then
   subtracts, and the tank sees 2L(1 - K) = 9.24 nH across (L = 4.8 nH, K = 0.037). A
   translated copy adds it, 2L(1 + K) = 9.96 nH, which lowers both edges by 3.8% to 3.9% and
-  leaves the top edge at fast_hot_rchigh 56 MHz short of 2.52 GHz.
+  leaves the top edge at fast_hot_rchigh 61 MHz short of 2.52 GHz.
 - The feed is the pair of lines from the tank pins to the coil ports. The top cell carries
   only their capacitance (cfeed_tankp and cfeed_tankn, 5 fF a node for 50 um of 2 um met5),
   because the model reads only elements to ground from it. The model bench adds their series
   inductance itself.
 - Every quantity in the table lowers both edges as it grows. The top edge at fast_hot_rchigh
-  keeps 42 MHz on the model, and any excess between the tank pins and the coils is
-  paid from it. Alone, 28 fF more on each tank node, 3.1% more coil inductance,
-  13% more port capacitance or 0.26 nH of feed a side uses it up.
-- The bottom edge at slow_cold_rclow keeps 42 MHz on the model, and coils that come out
-  lighter than assumed spend it. Alone, 3.4% less coil inductance or 19% less port
-  capacitance uses it up.
+  keeps 36 MHz on the model with vtune at vdd, and any excess between the tank pins and the
+  coils is paid from it. Alone, 24 fF more on each tank node, 2.7% more coil
+  inductance, 11% more port capacitance or 0.22 nH of feed a side uses it up.
+- The bottom edge at slow_cold_rclow keeps 65 MHz on the model with vtune at 0, and coils
+  that come out lighter than assumed spend it. Alone, 5.4% less coil inductance or
+  30% less port capacitance uses it up.
+- With vtune held inside the window the edges keep less: on the leaves with capacitance the
+  top edge at fast_hot_rchigh falls by 3.1 MHz and the bottom edge at slow_cold_rclow rises by
+  31 MHz (see "Tuning window"), and each shift below applies there as well.
 
 Each shift is for one step up from the macro as it stands, and shifts of a few steps can be
 added. Each row is one figure that the model bench prints, with top or bottom in place of
@@ -866,43 +1106,43 @@ clean-clone run named at the top.
      - slow_cold_rclow, bottom
    * - Band edge (GHz)
      - edge_EDGE_ghz
-     - 2.5618
-     - 2.1723
-     - 2.6331
-     - 2.3179
+     - 2.5556
+     - 2.1433
+     - 2.6366
+     - 2.2946
    * - Band edge with coil B translated (GHz)
      - edge_EDGE_translated_ghz
-     - 2.4645
-     - 2.0898
-     - 2.5292
-     - 2.2271
+     - 2.4585
+     - 2.0620
+     - 2.5327
+     - 2.2054
    * - Coil inductance L, +1% (MHz)
      - d_coil_l_EDGE_mhz_pct
-     - -13.32
-     - -11.30
-     - -14.26
-     - -12.44
+     - -13.28
+     - -11.12
+     - -14.24
+     - -12.20
    * - Coil port capacitance Cp, +1 fF at every port of 310 fF (MHz)
      - d_coil_cp_EDGE_mhz_ff
-     - -1.04
-     - -0.63
-     - -1.02
-     - -0.71
+     - -1.03
+     - -0.60
+     - -1.03
+     - -0.70
    * - Wiring to ground, +1 fF on each tank node (MHz)
      - d_wire_c_EDGE_mhz_ff
-     - -1.48
-     - -0.90
-     - -1.56
-     - -1.06
+     - -1.47
+     - -0.86
+     - -1.57
+     - -1.04
    * - Feed inductance, +0.1 nH a side (MHz)
      - d_feed_l_EDGE_mhz_100ph
-     - -15.97
-     - -16.34
-     - -17.17
-     - -17.31
+     - -15.99
+     - -16.26
+     - -17.08
+     - -17.03
    * - Largest feed a side with the top edge at 2.52 GHz or above (nH)
      - feed_max_nh
-     - 0.264
+     - 0.224
      -
      - at least 0.50
      -
@@ -911,58 +1151,73 @@ The bottom edge only falls with the feed, so the top edge alone sets the largest
 search for it stops at 0.5 nH a side, because a larger feed raises the amplitude past the pair
 records of the model's harmonic pass, and at slow_cold_rclow the top edge is still above
 2.52 GHz there. A negative figure would mean that the top edge is below 2.52 GHz with no feed
-at all. The model's top edge at fast_hot_rchigh is 2.1 MHz below the transistors', so its
+at all. The model's top edge at fast_hot_rchigh is 1.7 MHz below the transistors', so its
 largest feed errs low.
 
-Band edges with resistance
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Band edges on three extractions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Sign-off extracts capacitance only. With every drawn leaf extracted with resistance as well,
-the band rises, most at the top edge, because the gate and strip resistance puts part of the
-pair's capacitance behind a resistor. Magic puts each device terminal at one point, so the rise
-is pessimistic. The figures are from ``signoff sim benches/rc_edges.toml band_edges`` at the two
-crossings, a design run outside CI on the working tree that became commit 30bcb56, against the
-capacitance extraction of the clean-clone run.
+Sign-off judges the band on three netlists: the leaves joined by name with capacitance only
+(signoff/vco.toml), the same leaves with resistance, and the flat macro with resistance
+(signoff/vco_flat.toml). Resistance puts part of the pair's capacitance behind the gate and
+strip resistance, so the band rises, and the flat macro adds the spines' resistance between
+the leaves. The leaves with resistance were run outside CI on commit 991d763 (``signoff sim
+benches/rc_edges.toml band_edges`` and ``window`` at the two crossings). The other two are from
+the clean-clone run named at the top.
 
 .. list-table::
    :header-rows: 1
 
    * - Edge
      - Corner
-     - Capacitance (GHz)
-     - Resistance and capacitance (GHz)
-     - Margin with resistance (MHz)
-   * - Top, code 000 at vtune = vdd
-     - fast_hot_rchigh
-     - 2.5639
-     - 2.5879
-     - 67.9
+     - Leaves, capacitance (GHz)
+     - Leaves, resistance (GHz)
+     - Flat macro, resistance (GHz)
    * - Bottom, code 111 at vtune = 0
      - slow_cold_rclow
-     - 2.3185
-     - 2.3386
-     - 21.4
+     - 2.2937
+     - 2.3063
+     - 2.3041
+   * - Bottom, code 111 at vtune = 0.3 V
+     - slow_cold_rclow
+     - 2.3247
+     - 2.3392
+     - 2.3378
+   * - Top, code 000 at vtune = vdd
+     - fast_hot_rchigh
+     - 2.5573
+     - 2.5790
+     - 2.5716
+   * - Top, code 000 at vtune = vdd - 0.3 V
+     - fast_hot_rchigh
+     - 2.5542
+     - 2.5758
+     - 2.5685
 
-The bottom edge keeps 21.4 MHz with resistance against the 20 MHz target, and the top edge at
-the same corner rises to 2.6835 GHz. At fast_hot_rchigh the bottom edge rises from 2.1737 GHz
-to 2.1870 GHz.
+The tightest edge on the judged flat macro is the bottom of the window, 22.2 MHz inside
+2.36 GHz against the 20 MHz target, and the top of the window keeps 48.5 MHz.
 
 Use
 ---
 
-- Drive b2, b1 and b0 with full-swing logic. One code step is about 15 fF differential at
-  typical on the extracted bank. A code step while the macro runs settles within 6 ns, but
-  each step that turns a unit off stresses its hold devices for up to 1 ns (see "Changes while
-  running"), so a band calibration should step the code as few times as it can.
+- Drive b2, b1 and b0 with full-swing logic. One code step is about 17 fF differential at
+  typical on the extracted bank. A code step while the macro runs settles within 7 ns, and the
+  switch nodes stay within 44 mV of the rails at any phase of the step (see "Changes while
+  running"). Each bit's gate ramp takes a few nanoseconds, so hold a code for at least the
+  20 ns that row code_settle allows before measuring the frequency.
 - Place coil B as the mirror image of coil A, and keep the feed from the tank pins to the coil
   ports within the integration table's figures.
-- vtune should be held inside 0 V to vdd. The varactor gain peaks below vdd/2 at typical
-  (near 0.56 V) and slow_cold (near 0.3 V), and near 0.87 V at fast_hot, because it follows
-  the tank common mode. Above about 1.35 V at typical it adds little tuning.
-- Each output is sized for one flip-flop clock pin and a short wire. A larger load slows the
-  edges and moves the duty cycle.
+- The band holds with vtune from 0.3 V to vdd - 0.3 V at every corner, with adjacent codes
+  overlapping. The varactor's gain peaks below vdd/2 at typical and slow_cold and nearer vdd/2
+  at fast_hot, because it follows the tank's common mode, and above about 1.35 V at typical it
+  adds little tuning. The loop filter should allow for the Kvco ratio in "Tuning window".
+- vtune is the most sensitive pin. Inside the macro outn couples 2.6 fF to it (cells/
+  vco_lines.spice), after the clock lines were moved off it, and the static pins b0, b1 and en
+  couple 2.6 fF, 2.6 fF and 4.8 fF. The loop filter's capacitor should sit close to the pin,
+  so that the clock's charge through that coupling lands on it.
+- Each output is sized for one flip-flop clock pin, 10 fF of wire and the macro's own lines to
+  the pin edge. A larger load slows the edges and moves the duty cycle.
 - With en low the reference path opens, the tail stops and both outputs rest at vss. The
-  supply current in that state is in the table above.
+  supply current in that state is in the text under "Electrical characteristics".
 - After en rises the outputs reach full swing together with the tank, within the start-up
-  time above. The buffers need about 0.3 V of tank amplitude a side for 90% clock swing at
-  slow_cold (review run, not committed), well below the swing the tank reaches.
+  time above.
