@@ -821,3 +821,11 @@ Band edges inside the tuning window
 - At slow_cold adjacent codes overlap by 23.7 MHz inside the window, and each code's mean Kvco
   across it runs from 58.8 MHz/V to 79.1 MHz/V, a ratio of 1.34 (``signoff sim
   signoff/vco.toml window_codes --corner slow_cold``).
+- Result with the varactor's loss and the wider buffers merged in (clean-clone run of commit
+  991d763): code 111 at 0.3 V runs at 2.3247 GHz at slow_cold_rclow on the leaves with
+  capacitance (35.3 MHz inside), and at 2.3378 GHz on the flat macro with resistance
+  (signoff/vco_flat.toml, 22.2 MHz inside), against the 20 MHz target. The loss raised this edge
+  by about 8 MHz and the wider buffers lowered it by about 5 MHz. The leaves with resistance
+  give 2.3392 GHz (``signoff sim benches/rc_edges.toml window`` on the same commit). At the top,
+  code 000 at vdd - 0.3 V keeps 34.2 MHz at fast_hot_rchigh on the leaves with capacitance and
+  48.5 MHz on the flat macro.
