@@ -403,36 +403,14 @@ def rail_excursion(high, low, supply):
     return max(high - supply, -low)
 
 
-def function_figures(folder):
-    waves = read_wrdata(folder / "function.dat",
-                        required=TANK + ("outp", "outn", "xvco.ntail", "vdd") + SUPPLY)
-    knee = read_wrdata(folder / "tail.dat", required=("v-sweep", "vknee#branch"))
-    time, settled = settled_oscillation(waves)
-    window = (settled.start, settled.end)
-    vdd = mean_over(time, waves["vdd"], *window)
-    swings = [clock_swing(time, waves[name], *window) for name in ("outp", "outn")]
-    duties = [duty(time, waves[name], vdd / 2, *window) for name in ("outp", "outn")]
-    knee_vds = knee_voltage(knee["v-sweep"], knee["vknee#branch"], KNEE_REFERENCE_VDS)
-    return {
-        "f_mid_ghz": settled.frequency / 1e9,
-        "clock_swing_pct": 100 * min(swings) / vdd,
-        "duty_pct": max(duties, key=lambda value: abs(value - 50)),
-        "tail_headroom_mv": 1e3 * (mean_over(time, waves["xvco.ntail"], *window) - knee_vds),
-        "tank_swing_vpp": settled.swing,
-        "total_ma": 1e3 * supply_current(time, waves, *window),
-        "iref_ua": 1e6 * mean_over(time, waves[SUPPLY[1]], *window),
-    }
-
-
-def flat_function_figures(folder):
-    """The function bench's figures on the flat macro, whose tail has no copy for the knee sweep."""
-    waves = read_wrdata(folder / "flat_function.dat", required=TANK + ("outp", "outn", "vdd") + SUPPLY)
+def clock_figures(waves):
+    """Frequency, tank swing, clocks and supply current of a settled run at the function point."""
     time, settled = settled_oscillation(waves)
     window = (settled.start, settled.end)
     vdd = mean_over(time, waves["vdd"], *window)
     swings = {name: clock_swing(time, waves[name], *window) for name in ("outp", "outn")}
     duties = [duty(time, waves[name], vdd / 2, *window) for name in ("outp", "outn")]
-    return {
+    figures = {
         "f_mid_ghz": settled.frequency / 1e9,
         "clock_swing_pct": 100 * min(swings.values()) / vdd,
         "outp_swing_pct": 100 * swings["outp"] / vdd,
@@ -441,6 +419,26 @@ def flat_function_figures(folder):
         "tank_swing_vpp": settled.swing,
         "total_ma": 1e3 * supply_current(time, waves, *window),
     }
+    return time, window, figures
+
+
+def function_figures(folder):
+    waves = read_wrdata(folder / "function.dat",
+                        required=TANK + ("outp", "outn", "xvco.ntail", "vdd") + SUPPLY)
+    knee = read_wrdata(folder / "tail.dat", required=("v-sweep", "vknee#branch"))
+    time, window, figures = clock_figures(waves)
+    knee_vds = knee_voltage(knee["v-sweep"], knee["vknee#branch"], KNEE_REFERENCE_VDS)
+    for side in ("outp", "outn"):
+        del figures[f"{side}_swing_pct"]
+    figures["tail_headroom_mv"] = 1e3 * (mean_over(time, waves["xvco.ntail"], *window) - knee_vds)
+    figures["iref_ua"] = 1e6 * mean_over(time, waves[SUPPLY[1]], *window)
+    return figures
+
+
+def flat_function_figures(folder):
+    """The function bench's figures on the flat macro, whose tail has no copy for the knee sweep."""
+    waves = read_wrdata(folder / "flat_function.dat", required=TANK + ("outp", "outn", "vdd") + SUPPLY)
+    return clock_figures(waves)[2]
 
 
 def edge_record(path):
